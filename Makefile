@@ -1,0 +1,45 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/luzsensetrim.toml
+PYTHON ?= python3
+RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
+
+COSIM := build/cosim/cal_sar_cosim.so
+OPEN_LOOP := build/bench/sense_open.spice
+
+.PHONY: all build check test signoff gmid clean
+
+all: build
+	$(SIGNOFF) sim $(CONFIG) full --corner tt
+
+build: $(COSIM) $(OPEN_LOOP)
+
+# vlnggen names its library after the first .v file, so the .sv sources give
+# a bare ".so" that is renamed here.
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+$(OPEN_LOOP): cells/sense_top.spice tools/open_loop_netlist.py
+	$(PYTHON) tools/open_loop_netlist.py $< $@
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+check: test signoff
+
+# gm/ID and intrinsic-gain tables for sizing, tt and 27 C
+gmid:
+	rm -rf build/gmid && mkdir -p build/gmid
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/gmid/
+	cd build/gmid && PDK=ihp-sg13g2 ngspice -b ../../sizing/gmid_sweep.sp > sweep.log 2>&1
+	$(PYTHON) sizing/gmid_plot.py build/gmid build/gmid/table.txt sizing/gmid.png
+	cat build/gmid/table.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,151 @@
+Trim DAC differential current against code
+
+* CORNER
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2
+.option method=gear reltol=1e-4
+.csparam vhigh={vdd}
+
+.include ../../cells/trim_dac.spice
+
+* BIAS STAND-IN
+vdda vdda 0 {vdd}
+xpbd1 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd2 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd3 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd4 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd5 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd6 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd7 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd8 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd9 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd10 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd11 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd12 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd13 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd14 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd15 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+xpbd16 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
+ibd vbd 0 16n
+rbd vbd 0 10g
+cbd vbd 0 2p
+* The cascode diodes sit 0.2 V below VDDA, the unit VSD that VBDC must give.
+vbdcs vdda bdcsource 0.2
+xpbdc1 vbdc vbdc bdcsource vdda sg13_lv_pmos w=1u l=2u
+xpbdc2 vbdc vbdc bdcsource vdda sg13_lv_pmos w=1u l=2u
+xpbdc3 vbdc vbdc bdcsource vdda sg13_lv_pmos w=1u l=2u
+xpbdc4 vbdc vbdc bdcsource vdda sg13_lv_pmos w=1u l=2u
+ibdc vbdc 0 4n
+rbdc vbdc 0 10g
+
+* X AND Y LEVEL
+* A copy of the amplifier's auxiliary nMOS at its 75 nA sets the folding-node level, 0.12 to 0.30 V
+* over the corners. X and Y are held there by ideal sources that also measure the currents.
+xauxcopy xlevel xlevel 0 0 sg13_lv_nmos w=1u l=4u
+iauxcopy vdda xlevel 75n
+ex xs 0 xlevel 0 1
+ey ys 0 xlevel 0 1
+vx x xs 0
+vy y ys 0
+
+* DUT
+vdac vdac 0 {vdd}
+vt5 t5 0 0
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+xdut vdac 0 x y vbd vbdc t5 t4 t3 t2 t1 t0 trim_dac
+
+.control
+set num_threads=1
+let ix = vector(64)
+let iy = vector(64)
+let steer5 = vector(64)
+op
+let xlevel_mv = 1e3*v(xlevel)
+print xlevel_mv
+destroy $curplot
+setplot const
+
+* CODE SWEEP
+let n = 0
+while n < 64
+  let bits = n
+  let b5 = floor(bits/32)
+  let bits = bits - 32*b5
+  let b4 = floor(bits/16)
+  let bits = bits - 16*b4
+  let b3 = floor(bits/8)
+  let bits = bits - 8*b3
+  let b2 = floor(bits/4)
+  let bits = bits - 4*b2
+  let b1 = floor(bits/2)
+  let b0 = bits - 2*b1
+  let l5 = b5*vhigh
+  let l4 = b4*vhigh
+  let l3 = b3*vhigh
+  let l2 = b2*vhigh
+  let l1 = b1*vhigh
+  let l0 = b0*vhigh
+  alter vt5 dc = $&l5
+  alter vt4 dc = $&l4
+  alter vt3 dc = $&l3
+  alter vt2 dc = $&l2
+  alter vt1 dc = $&l1
+  alter vt0 dc = $&l0
+  op
+  set index = "$&n"
+  let ix[$index] = i(vx)
+  let iy[$index] = i(vy)
+  let steer5[$index] = v(xdut.steer5)
+  destroy $curplot
+  setplot const
+  let n = n + 1
+end
+
+* FIGURES
+* Current leaves the DAC into X and Y, so the source currents read positive. The differential
+* current X minus Y rises with the code, which raises OUT.
+let idiff = ix - iy
+let itotal = ix + iy
+let i_unit_na = 1e9*(idiff[63] - idiff[0])/126
+let idiff_code0_na = 1e9*idiff[0]
+let idiff_code32_na = 1e9*idiff[32]
+let idiff_code63_na = 1e9*idiff[63]
+let step = 2*i_unit_na/1e9
+let dnl_max_lsb = 0
+let inl_max_lsb = 0
+let n = 1
+while n < 64
+  let m = n - 1
+  set index = "$&n"
+  set previous = "$&m"
+  let dnl = abs((idiff[$index] - idiff[$previous])/step - 1)
+  if dnl > dnl_max_lsb
+    let dnl_max_lsb = dnl
+  end
+  let n = n + 1
+end
+let n = 0
+while n < 64
+  set index = "$&n"
+  let inl = abs((idiff[$index] - idiff[0])/step - n)
+  if inl > inl_max_lsb
+    let inl_max_lsb = inl
+  end
+  let n = n + 1
+end
+let itotal_spread_pa = 1e12*(vecmax(itotal) - vecmin(itotal))
+let itotal_na = 1e9*mean(itotal)
+* At code 32 X gets 32 units against 31.5 on Y, so this reads 0.5 when the half unit is right.
+let midscale_units = 1e9*idiff[32]/i_unit_na
+let steer5_max_v = vecmax(steer5)
+print i_unit_na idiff_code0_na idiff_code32_na idiff_code63_na
+print dnl_max_lsb inl_max_lsb itotal_na itotal_spread_pa midscale_units steer5_max_v
+.endc
+.end

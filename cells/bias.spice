@@ -1,0 +1,80 @@
+.subckt bias VDDA VSS IBIAS CAL VBP VBPC VBD VBDC VGZ VZR
+
+* Every branch is forced by IBIAS and none is self-biased, so there is no zero-current state
+* and no start-up path.
+
+* INPUT MIRROR
+XMNI1 nmirror nmirror VSS VSS sg13_lv_nmos w=1u l=8u      ; 62.5 nA a unit keeps VGS above 4 U_T at ff_hot
+XMNI2 nmirror nmirror VSS VSS sg13_lv_nmos w=1u l=8u
+XMNI3 nmirror nmirror VSS VSS sg13_lv_nmos w=1u l=8u
+XMNI4 nmirror nmirror VSS VSS sg13_lv_nmos w=1u l=8u
+XMNIC IBIAS IBIAS nmirror VSS sg13_lv_nmos w=4u l=8u ng=4 ; stacked diode, saturated at ff_hot too
+XMNA1 sinka nmirror VSS VSS sg13_lv_nmos w=1u l=8u        ; four units, 250 nA into the VBP reference
+XMNA2 sinka nmirror VSS VSS sg13_lv_nmos w=1u l=8u
+XMNA3 sinka nmirror VSS VSS sg13_lv_nmos w=1u l=8u
+XMNA4 sinka nmirror VSS VSS sg13_lv_nmos w=1u l=8u
+XMNAC VBP IBIAS sinka VSS sg13_lv_nmos w=4u l=8u ng=4     ; copy of MNIC, nMOS gds is too poor to leave bare
+XMNC  sinkc nmirror VSS VSS sg13_lv_nmos w=1u l=8u        ; one unit, 62.5 nA into the VBPC generator
+XMNCC VBPC IBIAS sinkc VSS sg13_lv_nmos w=1u l=8u         ; copy of one MNIC finger
+XMND  sinkd nmirror VSS VSS sg13_lv_nmos w=1u l=8u        ; one unit, 62.5 nA into the VBD reference
+XMNDC VBD IBIAS sinkd VSS sg13_lv_nmos w=1u l=8u          ; copy of one MNIC finger
+XMNE  sinke nmirror VSS VSS sg13_lv_nmos w=1u l=8u        ; one unit, 62.5 nA into the VBDC generator
+XMNEC VBDC IBIAS sinke VSS sg13_lv_nmos w=1u l=8u         ; copy of one MNIC finger
+
+* VBP REFERENCE
+XMPA  pref VBP VDDA VDDA sg13_lv_pmos w=4u l=4u           ; the contract device at 250 nA
+XMPAC VBP VBPC pref VDDA sg13_lv_pmos w=4u l=1u           ; the contract cascode, holds MPA at the load VSD
+
+* VBPC GENERATOR
+* MPCT runs near triode with its gate on VBPC, so pcas sits one load VSD below VDDA.
+XMPCT pcas VBPC VDDA VDDA sg13_lv_pmos w=0.5u l=20u       ; length sets that VSD, 0.16 to 0.22 V over corners
+XMPCD VBPC VBPC pcas VDDA sg13_lv_pmos w=1u l=1u          ; cascode replica at 62.5 nA/sq, well on VDDA
+
+* VBD REFERENCE
+* 62 units and a half unit share the 62.5 nA, so each carries the 1.0 nA of a DAC unit.
+* The bank is one instance with m=62. Its units share one mismatch draw, which moves the
+* LSB of every code alike, and the whole-circuit transient runs far faster than with 62 devices.
+* At ff_hot these diodes sit at only 0.12 V, below the cascoded DAC unit's VSD, which leaves
+* a DAC unit there about 1.6% above its reference.
+XMPD VBD VBD VDDA VDDA sg13_lv_pmos w=1u l=8u m=62      ; 62 DAC units as one device, see above
+XMPDH1 dhalf VBD VDDA VDDA sg13_lv_pmos w=1u l=8u         ; two units in series make the half unit
+XMPDH2 VBD VBD dhalf VDDA sg13_lv_pmos w=1u l=8u
+
+* VBDC GENERATOR
+* MPET shares its gate with MPED, so dcas settles within microseconds. With a fixed gate from
+* elsewhere MPET sits near saturation and dcas took over 50 us to settle at power-up.
+XMPET dcas VBDC VDDA VDDA sg13_lv_pmos w=2u l=20u         ; length sets the DAC unit VSD, 0.16 to 0.24 V over corners
+XMPED VBDC VBDC dcas VDDA sg13_lv_pmos w=62u l=2u ng=62   ; 62 DAC cascodes at 1 nA a finger
+
+* REPLICA STACK
+XMPR  gzstack VBP VDDA VDDA sg13_lv_pmos w=4u l=10u       ; 100 nA, one long device, no room for a cascode
+XMR   gzstack gzstack VZR VSS sg13_lv_nmos w=1u l=1u      ; MRU, the unit of MZ
+XM6R  VZR VZR VSS VSS sg13_lv_nmos w=0.4u l=8u            ; copy of M6U, at the lowest M6 density
+
+* CAL GATING
+* The stack keeps its current while CAL is high, so VZR never moves. A transmission gate
+* separates VGZ from the stack top and a stacked pull-down takes VGZ to VSS. The switches are
+* near minimum size because their charge lands on VGZ and gzstack at each CAL edge.
+XMCN1 calb CAL VSS VSS sg13_lv_nmos w=0.15u l=2u          ; long channel for leakage at ff_hot
+XMCP1 calb CAL VDDA VDDA sg13_lv_pmos w=0.3u l=2u           ; twice the nMOS width for a mid-rail trip
+XMCN2 cald calb VSS VSS sg13_lv_nmos w=0.15u l=2u          ; as the first inverter
+XMCP2 cald calb VDDA VDDA sg13_lv_pmos w=0.3u l=2u         ; as the first inverter
+XMPZ  VGZ cald gzstack gzstack sg13_lv_pmos w=0.3u l=0.5u ; pass, well on its source to drop body effect
+XMNP  VGZ calb gzstack VSS sg13_lv_nmos w=0.15u l=0.5u    ; pass, carries VGZ at ff_hot where the pMOS is weak
+XMNZ1 VGZ cald zmid VSS sg13_lv_nmos w=0.15u l=1u         ; pull-down, stacked for leakage
+XMNZ2 zmid cald VSS VSS sg13_lv_nmos w=0.15u l=1u          ; as MNZ1
+
+* RESERVOIRS
+XCGZ  gzstack VSS cap_cmim w=12u l=12u                    ; supplies the charge of VGZ when CAL falls
+XCZR  VZR VSS cap_cmim w=16u l=16u                        ; stiffens VZR against the plate switch
+
+* WIRE LOADS
+XCW_VBP  VBP  VSS cparasitic c=20f
+XCW_VBPC VBPC VSS cparasitic c=15f
+XCW_VBD  VBD  VSS cparasitic c=20f
+XCW_VBDC VBDC VSS cparasitic c=15f
+XCW_VGZ  VGZ  VSS cparasitic c=5f
+XCW_VZR  VZR  VSS cparasitic c=5f
+XCW_DCAS dcas VSS cparasitic c=5f
+
+.ends bias

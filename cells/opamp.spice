@@ -1,0 +1,87 @@
+.subckt opamp VDDA VSS INP INN OUT X Y VBP VBPC VGZ VZR CAL
+
+* TAIL
+xmtail TAIL VBP VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2     $ 0.5 uA, 4u fingers as in the VBP reference
+xmtailc COMMON VBPC TAIL VDDA sg13_lv_pmos w=8u l=1u ng=2 $ holds the tail VSD near 0.2 V
+
+* INPUT PAIR
+* The drains go to the folding nodes X and Y, whose level is set by the sinks below and not by the
+* output, so the pair keeps 6 U_T or more of VSD at 0 V common mode at every corner.
+* Keep the fingers at 10 um. In the models a single finger of 40 um shows about 0.1 V more VSG than
+* four of 10 um at the same current, a step that appears between 20 and 40 um of finger width.
+xminn X INN COMMON VDDA sg13_lv_pmos w=40u l=4u ng=4      $ 160 um2 for offset, 25 nA/sq keeps gm/ID near 29
+xminp Y INP COMMON VDDA sg13_lv_pmos w=40u l=4u ng=4      $ twin of xminn
+
+* FOLDING SINKS
+* Each sink carries the pair current plus the cascode current, about 370 nA, ratioed 11:4 from a
+* 2u VBP source. A 1u source would run 11 to 19 % above a 4u finger because of its narrow width.
+xmbias VBN VBP VDDA VDDA sg13_lv_pmos w=2u l=4u           $ 134 nA
+xmbiasd VBN VBN VSS VSS sg13_lv_nmos w=2.8u l=20u ng=4    $ four sink fingers
+xmsinkx X VBN VSS VSS sg13_lv_nmos w=7.7u l=20u ng=11     $ 154 um2 at 1 uA/sq keeps gm below gm1 for offset and noise
+xmsinky Y VBN VSS VSS sg13_lv_nmos w=7.7u l=20u ng=11     $ twin of xmsinkx
+
+* REGULATED CASCODES
+* Each auxiliary nMOS holds its folding node at its own VGS and drives the cascode gate, which
+* multiplies the cascode output resistance by its gain of 26 or more. Without it the first stage
+* gave 43 dB at ff_hot, because sink and cascode share only the 0.24 V that OUT1 sits at there.
+xmauxsx VCX VBP VDDA VDDA sg13_lv_pmos w=1u l=4u          $ about 75 nA load
+xmauxx VCX X VSS VSS sg13_lv_nmos w=1u l=4u               $ X at 0.12, 0.21, 0.30 V (ff_hot, tt, ss_cold)
+xmauxsy VCY VBP VDDA VDDA sg13_lv_pmos w=1u l=4u
+xmauxy VCY Y VSS VSS sg13_lv_nmos w=1u l=4u               $ twin of xmauxx, 4 um2 for the sink VDS match
+xmcasx MIRROR VCX X VSS sg13_lv_nmos w=4u l=2u            $ 45 nA/sq, weak inversion
+xmcasy OUT1 VCY Y VSS sg13_lv_nmos w=4u l=2u              $ twin of xmcasx
+
+* OUTPUT MIRROR
+* Kept small. It carries only the 75 to 95 nA cascode current, its offset share is scaled by
+* gm/gm1 = 0.24, and two 150 um2 gates here would put the mirror pole next to the crossover.
+xmmirx MIRROR MIRROR VDDA VDDA sg13_lv_pmos w=2u l=6u     $ 12 um2, moderate inversion
+xmmiry OUT1 MIRROR VDDA VDDA sg13_lv_pmos w=2u l=6u       $ twin of xmmirx, VSD of 0.68 V or more
+
+* SECOND STAGE
+* M6U is dense so that OUT1 stays at 0.21 V or more at ff_hot, which the stack below it needs.
+* The price is triode operation at OUT = 80 mV, where the loop gain is 37 dB or more.
+xm6_1 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u           $ M6U, repeated so the replica M6R matches
+xm6_2 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
+xm6_3 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
+xm6_4 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
+xm6_5 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
+xm6_6 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
+xm6_7 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
+xm6_8 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
+xm6_9 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
+xm6_10 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
+xm6_11 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
+xm6_12 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
+* No cascode on M7, because OUT reaches 0.80 V at VDDA = 1.08 V.
+xm7 OUT VBP VDDA VDDA sg13_lv_pmos w=32u l=4u ng=8        $ 2 uA, 4u fingers as in the VBP reference
+
+* COMPENSATION
+* With the dense M6U the replica gives R_Z gm2 = k of 3.0 to 5.1 at 100 mV input with two MRU, so MZ
+* has two units and not five (five gave k of 1.3 at ff_hot).
+xcc Z OUT cap_cmim w=26u l=26u                            $ 1.0 pF, bottom plate on the driven node
+xmz_1 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u               $ MRU, repeated so R_Z tracks the replica MR
+xmz_2 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u
+
+* PLATE CLAMP
+* Two minimum nMOS in series. An off clamp leaks from Z to VZR, and that current lands on OUT1 as an
+* input error that changes with OUT. The w=0.3u l=1u clamp leaked 5.6 nA at ff_hot, this one 0.23 nA.
+xmcalp1 CALB CAL VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
+xmcaln1 CALB CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmcalp2 CALD CALB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
+xmcaln2 CALD CALB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmclamp1 Z CALD CLAMP VSS sg13_lv_nmos w=0.15u l=0.13u
+xmclamp2 CLAMP CALD VZR VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* WIRE LOADS
+xcw_x X VSS cparasitic c=15f
+xcw_y Y VSS cparasitic c=15f
+xcw_common COMMON VSS cparasitic c=10f
+xcw_out1 OUT1 VSS cparasitic c=15f
+xcw_mirror MIRROR VSS cparasitic c=10f
+xcw_vcx VCX VSS cparasitic c=5f
+xcw_vcy VCY VSS cparasitic c=5f
+xcw_vbn VBN VSS cparasitic c=10f
+xcw_z Z VSS cparasitic c=10f
+xcw_out OUT VSS cparasitic c=60f                          $ includes the Cc bottom plate
+
+.ends opamp

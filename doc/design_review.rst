@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was read against the specification by readers who had no part in it. Each
+finding below was worked as a concrete case, the architecture was corrected where it
+failed, and no limit was eased. The last column names the run that covers the case.
+Where that run belongs to a part that is not built yet, it says so, and the part is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The nulling resistor was referred to the full second-stage current. At 100 mV
+       input M6 sinks 1.33 uA, Y falls below the replica level and R_Z gm2 drops to
+       0.79, a right-half-plane zero that no row would see.
+     - serious
+     - The replica diode M6R is one M6 unit at M6's lowest current density (100 nA of
+       12 units), MZ is built of MR units, so k = R_Z gm2 only rises with I6.
+     - ``loop`` bench at vin 10, 50 and 100 mV at every corner prints ``k`` beside
+       ``pm_deg``. The comparison with a fixed resistor comes with the datasheet.
+   * - R2
+     - A load near moderate inversion leaves the input devices 1.5 to 1.9 U_T of VSD
+       at 0 V common mode, so the offset nulled at 0 V differs from the 20/80 mV
+       offset by over 1 mV.
+     - serious
+     - Load kept in weak inversion, pair and load at 150 um2 or more a device.
+     - ``headroom`` bench at every corner (project row ``headroom_ut``, at least 4 U_T),
+       and the offset and gain rows.
+   * - R3
+     - EN high before IBIAS flows calibrates a dead amplifier, which ends at code 63
+       with DONE high and leaves 7 to 11 mV of offset.
+     - serious
+     - EN must rise only once IBIAS flows. SAT rises with DONE when the code ends at
+       0 or 63, so the system can retry by toggling EN.
+     - ``make late-bias``, a recorded full-circuit run (doc/late_bias.rst).
+   * - R4
+     - Without a reset at power-up the flops start at random, and an edge-started
+       controller misses a restart after a glitch on EN.
+     - serious
+     - EN low clears every flop including both synchronizers, the search starts on
+       the synchronized EN level while idle, unused counter values return to idle.
+     - ``tests/test_cosim.py`` runs the sequence through d_cosim. The Icarus reset
+       test and the glitch and unused-state cases come with the logic testbench,
+       which is not built yet.
+   * - R5
+     - The trim range falls to 6.6 mV at -40 C, which a 40 um2 load does not cover.
+     - serious
+     - 150 um2 pair and load give a raw sigma of about 0.55 mV.
+     - ``offset_untrimmed`` row over 20 samples at each corner. The model's range
+       margin comes with the model, which is not built yet.
+   * - M1
+     - The settling band was taken as 0.1 % of the final value.
+     - minor
+     - 0.4 mV at OUT around the settled value, on both edges.
+     - ``step`` bench.
+   * - M2
+     - "DET high clears the bit" ends one whole LSB below the trip point, and the null
+       is taken with OUT at the detector threshold.
+     - minor
+     - A fixed half unit on X centres the window. The V_M/A_OL term is carried in
+       the budget.
+     - ``full`` bench offsets at every corner. The model's quantisation term is not
+       built yet.
+   * - M3
+     - With MZ off during calibration the free plate of Cc follows OUT beyond the
+       rails.
+     - minor
+     - The plate is tied to the replica level VZR while CAL is high.
+     - ``full`` bench prints ``plate_max`` and ``plate_min`` during calibration.
+   * - M4
+     - The noise stretch is missed at 40 um2.
+     - minor
+     - None beyond R2's areas. The stretch row stays printed.
+     - ``noise`` bench.
+   * - M5
+     - The offset stretch is tight at ff_hot, where the LSB is 0.34 mV.
+     - minor
+     - None now. The stretch row shows whether it holds.
+     - ``full`` bench at ff_hot.
+   * - M6
+     - The replica stack has no room for a cascoded feed at 1.08 V.
+     - minor
+     - One long pMOS feed.
+     - The crossing run at slow, cold and 1.08 V, not run yet.
+   * - M7
+     - The trim sign was unstated.
+     - minor
+     - A set bit sinks at Y and raises OUT, so a high DET clears the trial bit.
+     - ``tests/test_cosim.py`` with the detector held low and high, and the ``full``
+       bench.
+   * - S1
+     - OUT is referred to SNSN. With SNSN 10 mV above VSS and 50 mV across the shunt,
+       OUT is 410 mV above VSS, so an ADC sampling against VSS reads 1.25 mV of
+       input error that calibration cannot remove.
+     - serious
+     - The port table states that OUT is referred to SNSN and that the ADC must
+       sample against SNSN.
+     - ``full`` bench run with ``vsnsn = 10m`` (project row ``offset_snsn``), OUT
+       measured against SNSN.

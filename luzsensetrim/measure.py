@@ -1,0 +1,162 @@
+"""Figures that the benches derive from raw simulator output."""
+import math
+import re
+
+import numpy as np
+
+# ngspice's meas lines may trail "from= ... to= ..." or "at= ..." after the value
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s+\S+=.*)?\s*$")
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# LOG PARSING
+
+def read_figures(text, names):
+    """Return the last value printed as `name = number` for each name."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise MeasurementError(f"garbled figure line: {line.strip()}") from error
+        if not math.isfinite(value):
+            raise MeasurementError(f"figure is not finite: {line.strip()}")
+        found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError("missing figures: " + ", ".join(missing))
+    return found
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file and return its columns as arrays.
+
+    wrdata writes the scale before every vector, so a file of n vectors has
+    2n columns; complex vectors take a real and an imaginary column each.
+    """
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != columns or data.shape[0] < 2:
+        raise MeasurementError(
+            f"{path}: expected {columns} columns and two or more rows, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    return data
+
+
+# OFFSET AND GAIN
+
+def offset_and_gain(vin_low, out_low, vin_high, out_high):
+    """Input intercept and slope of the line through two output points.
+
+    Outputs are referred to SNSN, inputs are SNSP - SNSN.
+    """
+    if vin_high == vin_low:
+        raise MeasurementError("the two inputs are equal")
+    gain = (out_high - out_low) / (vin_high - vin_low)
+    if gain <= 0:
+        raise MeasurementError(f"gain is not positive: {gain}")
+    offset = vin_low - out_low / gain
+    return offset, gain
+
+
+# LOOP GAIN
+
+def tian_loop_gain(vx_voltage, ix_voltage, vx_current, ix_current):
+    """Loop gain from Tian's two injections at one node.
+
+    The voltage run drives 1 V in series at the node and zero current, the
+    current run 1 A into the node and zero series voltage. vx is the node
+    voltage on the current-source side and ix the current through the
+    series source, both complex.
+    """
+    denominator = (2 * (ix_voltage * vx_current - vx_voltage * ix_current)
+                   + vx_voltage + ix_current)
+    return -1.0 / (1.0 - 1.0 / denominator)
+
+
+def phase_margin(frequency, loop_gain):
+    """Unity-gain frequency and phase margin of a loop gain T(f).
+
+    T is the return ratio with the sign of negative feedback taken out, so a
+    stable loop has T near +|T| at low frequency, phase margin 180 + arg T at
+    the first crossing of |T| = 1 from above.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasurementError("loop gain below one at the lowest frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasurementError("loop gain never falls to one")
+    index = below[0]
+    log_f = np.log(frequency[index - 1:index + 1])
+    log_m = np.log(magnitude[index - 1:index + 1])
+    fraction = (0 - log_m[0]) / (log_m[1] - log_m[0])
+    crossover = math.exp(log_f[0] + fraction * (log_f[1] - log_f[0]))
+    phase = np.unwrap(np.angle(loop_gain))
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasurementError("loop gain is not negative feedback at the lowest frequency")
+    phase_at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return crossover, 180.0 + math.degrees(phase_at)
+
+
+# SETTLING
+
+def settling_time(time, value, step_time, end_time, band):
+    """Time from step_time until value stays within band of its value at end_time."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    window = (time >= step_time) & (time <= end_time)
+    if np.count_nonzero(window) < 3:
+        raise MeasurementError("too few points in the settling window")
+    t = time[window]
+    v = value[window]
+    final = v[-1]
+    outside = np.nonzero(np.abs(v - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    settled = t[outside[-1] + 1] - step_time
+    # The value at end_time only stands for the final value if the trace has
+    # been inside the band for the last fifth of the window.
+    if settled > 0.8 * (end_time - step_time):
+        raise MeasurementError("not settled well before the end of the window")
+    return settled
+
+
+# CALIBRATION STATE
+
+BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
+
+
+def thermal_voltage(temperature_c):
+    return BOLTZMANN_OVER_CHARGE * (temperature_c + 273.15)
+
+
+def least_headroom(vsd_x, vsd_y, temperature_c):
+    """The smaller source-drain voltage of the two input devices, in units of U_T."""
+    return min(vsd_x, vsd_y) / thermal_voltage(temperature_c)
+
+
+def plate_headroom(supply, plate_max, plate_min):
+    """How far the free plate of Cc stayed inside the rails, the nearer side."""
+    return min(supply - plate_max, plate_min)
+
+
+# CALIBRATION TIMING
+
+def cycles_between(start_time, end_time, period):
+    if end_time <= start_time:
+        raise MeasurementError("the end comes before the start")
+    return (end_time - start_time) / period
+
+
+def slowest(*times):
+    if not times:
+        raise MeasurementError("no settling times")
+    return max(times)

@@ -1,0 +1,181 @@
+import math
+
+import numpy as np
+import pytest
+
+from luzsensetrim import measure
+from luzsensetrim.measure import MeasurementError
+
+
+# OFFSET AND GAIN
+
+def test_offset_and_gain_known_line():
+    offset, gain = measure.offset_and_gain(0.020, 8 * (0.020 - 0.0005), 0.080, 8 * (0.080 - 0.0005))
+    assert offset == pytest.approx(0.0005, abs=1e-9)
+    assert gain == pytest.approx(8.0, rel=1e-9)
+
+
+def test_offset_sign_follows_intercept():
+    offset, _ = measure.offset_and_gain(0.020, 8 * (0.020 + 0.0003), 0.080, 8 * (0.080 + 0.0003))
+    assert offset == pytest.approx(-0.0003, abs=1e-9)
+
+
+def test_offset_points_in_either_order():
+    first = measure.offset_and_gain(0.020, 0.1596, 0.080, 0.6404)
+    second = measure.offset_and_gain(0.080, 0.6404, 0.020, 0.1596)
+    assert first == pytest.approx(second)
+
+
+def test_offset_rejects_equal_inputs_and_inverted_gain():
+    with pytest.raises(MeasurementError):
+        measure.offset_and_gain(0.05, 0.4, 0.05, 0.4)
+    with pytest.raises(MeasurementError):
+        measure.offset_and_gain(0.020, 0.64, 0.080, 0.16)
+
+
+# LOG PARSING
+
+def test_read_figures_takes_last_value():
+    text = "out_low = 1.0\nnoise\nout_low = 2.5e-1\nout_high=0.7\n"
+    assert measure.read_figures(text, ["out_low", "out_high"]) == {"out_low": 0.25, "out_high": 0.7}
+
+
+def test_read_figures_takes_meas_lines():
+    text = "out_low             =  1.602479e-01 from=  1.335000e-03 to=  1.355002e-03\n"
+    assert measure.read_figures(text, ["out_low"]) == {"out_low": pytest.approx(0.1602479)}
+
+
+def test_read_figures_missing_and_garbled():
+    with pytest.raises(MeasurementError):
+        measure.read_figures("out_low = 1.0\n", ["out_low", "out_high"])
+    with pytest.raises(MeasurementError):
+        measure.read_figures("out_low = 1.0x\n", ["out_low"])
+    with pytest.raises(MeasurementError):
+        measure.read_figures("out_low = nan\n", ["out_low"])
+
+
+def test_read_table_rejects_wrong_shape(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("1 2 3\n4 5 6\n")
+    with pytest.raises(MeasurementError):
+        measure.read_table(path, 4)
+    with pytest.raises(OSError):
+        measure.read_table(tmp_path / "absent.txt", 4)
+
+
+# LOOP GAIN
+
+def two_pole_loop(frequency, dc_gain, first_pole, second_pole):
+    s = 2j * math.pi * frequency
+    return dc_gain / ((1 + s / (2 * math.pi * first_pole)) * (1 + s / (2 * math.pi * second_pole)))
+
+
+def tian_runs(forward_gain, output_impedance, load_impedance):
+    """Solve a loop of gain -A behind Zo into Zl for both of Tian's injections."""
+    results = []
+    for series_volts, injected_amps in ((1.0, 0.0), (0.0, 1.0)):
+        vx = np.empty_like(forward_gain)
+        ix = np.empty_like(forward_gain)
+        for k, (gain, zo, zl) in enumerate(zip(forward_gain, output_impedance, load_impedance)):
+            # unknowns vx, vy, i: vx - vy = Vi; Ii = vx/Zl + i; i = (vy + A vx)/Zo
+            matrix = np.array([[1, -1, 0],
+                               [1 / zl, 0, 1],
+                               [gain / zo, 1 / zo, -1]], dtype=complex)
+            solution = np.linalg.solve(matrix, np.array([series_volts, injected_amps, 0], dtype=complex))
+            vx[k], ix[k] = solution[0], solution[2]
+        results.append((vx, ix))
+    return results
+
+
+def test_tian_matches_return_ratio_with_loading():
+    frequency = np.logspace(1, 7, 61)
+    forward = two_pole_loop(frequency, 2000.0, 100.0, 2e5)
+    zo = np.full_like(forward, 50e3)
+    zl = 1 / (1 / 200e3 + 2j * math.pi * frequency * 5e-12)
+    (vx1, ix1), (vx2, ix2) = tian_runs(forward, zo, zl)
+    loop = measure.tian_loop_gain(vx1, ix1, vx2, ix2)
+    expected = forward * zl / (zl + zo)
+    assert np.allclose(loop, expected, rtol=1e-9)
+
+
+def analytic_margin(dc_gain, first_pole, second_pole):
+    frequency = np.logspace(0, 9, 200001)
+    magnitude = np.abs(two_pole_loop(frequency, dc_gain, first_pole, second_pole))
+    crossing = frequency[np.nonzero(magnitude <= 1)[0][0]]
+    return crossing, 180 - math.degrees(math.atan(crossing / first_pole) + math.atan(crossing / second_pole))
+
+
+@pytest.mark.parametrize("second_pole", [1.5e5, 6e5, 3e4])
+def test_phase_margin_of_two_pole_loop(second_pole):
+    frequency = np.logspace(0, 8, 801)
+    loop = two_pole_loop(frequency, 1000.0, 100.0, second_pole)
+    crossover, margin = measure.phase_margin(frequency, loop)
+    expected_crossover, expected_margin = analytic_margin(1000.0, 100.0, second_pole)
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.3)
+
+
+def test_phase_margin_rejects_positive_feedback_and_no_crossing():
+    frequency = np.logspace(0, 8, 801)
+    loop = two_pole_loop(frequency, 1000.0, 100.0, 1e5)
+    with pytest.raises(MeasurementError):
+        measure.phase_margin(frequency, -loop)
+    with pytest.raises(MeasurementError):
+        measure.phase_margin(frequency[:100], loop[:100])
+    with pytest.raises(MeasurementError):
+        measure.phase_margin(frequency, loop / 1e4)
+
+
+# SETTLING
+
+def test_settling_of_exponentials_both_edges():
+    tau = 1.5e-6
+    time = np.linspace(0, 60e-6, 60001)
+    rising = 0.2 + 0.4 * (1 - np.exp(-time / tau))
+    falling = 0.6 - 0.4 * (1 - np.exp(-time / (2 * tau)))
+    expected = tau * math.log(0.4 / 0.4e-3)
+    rise = measure.settling_time(time, rising, 0.0, 60e-6, 0.4e-3)
+    fall = measure.settling_time(time, falling, 0.0, 60e-6, 0.4e-3)
+    assert rise == pytest.approx(expected, rel=0.01)
+    assert fall == pytest.approx(2 * expected, rel=0.01)
+    assert measure.slowest(rise, fall) == fall
+    assert measure.slowest(fall, rise) == fall
+
+
+def test_settling_counts_from_the_step_and_needs_a_settled_end():
+    time = np.linspace(0, 40e-6, 4001)
+    step = np.where(time < 10e-6, 0.2, 0.6 - 0.4 * np.exp(-(time - 10e-6) / 1e-6))
+    assert measure.settling_time(time, step, 10e-6, 40e-6, 0.4e-3) == pytest.approx(
+        1e-6 * math.log(1000), rel=0.01)
+    ramp = np.linspace(0, 1, time.size)
+    with pytest.raises(MeasurementError):
+        measure.settling_time(time, ramp, 0.0, 40e-6, 0.4e-3)
+    with pytest.raises(MeasurementError):
+        measure.settling_time(time, step, 39.999e-6, 40e-6, 0.4e-3)
+
+
+# CALIBRATION STATE
+
+def test_thermal_voltage_at_room_and_hot():
+    assert measure.thermal_voltage(27.0) == pytest.approx(25.87e-3, rel=1e-3)
+    assert measure.thermal_voltage(105.0) == pytest.approx(32.58e-3, rel=1e-3)
+
+
+def test_least_headroom_in_either_order():
+    assert measure.least_headroom(0.20, 0.10, 27.0) == pytest.approx(0.10 / 25.87e-3, rel=1e-3)
+    assert measure.least_headroom(0.10, 0.20, 27.0) == pytest.approx(0.10 / 25.87e-3, rel=1e-3)
+    assert measure.least_headroom(0.10, 0.20, -40.0) == pytest.approx(0.10 / 20.09e-3, rel=1e-3)
+
+
+def test_plate_headroom_takes_the_nearer_rail():
+    assert measure.plate_headroom(1.2, 1.0, 0.3) == pytest.approx(0.2)
+    assert measure.plate_headroom(1.2, 0.5, 0.1) == pytest.approx(0.1)
+    assert measure.plate_headroom(1.2, 1.3, 0.3) == pytest.approx(-0.1)
+
+
+# CALIBRATION TIMING
+
+def test_cycles_between():
+    assert measure.cycles_between(250e-6, 1.285e-3, 10e-6) == pytest.approx(103.5)
+    with pytest.raises(MeasurementError):
+        measure.cycles_between(1.3e-3, 250e-6, 10e-6)
