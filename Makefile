@@ -9,9 +9,11 @@ OPEN_LOOP := build/bench/sense_open.spice
 .PHONY: all build check test signoff gmid clean
 
 all: build
-	$(SIGNOFF) sim $(CONFIG) full --corner tt
+	$(SIGNOFF) sim $(CONFIG) full --corner tt --samples 0
 
-build: $(COSIM) $(OPEN_LOOP)
+RAMP := build/bench/supply_ramp.spice
+
+build: $(COSIM) $(OPEN_LOOP) $(RAMP)
 
 # vlnggen names its library after the first .v file, so the .sv sources give
 # a bare ".so" that is renamed here.
@@ -25,7 +27,20 @@ $(COSIM): $(RTL)
 $(OPEN_LOOP): cells/sense_top.spice tools/open_loop_netlist.py
 	$(PYTHON) tools/open_loop_netlist.py $< $@
 
-test: build
+# The benches include the committed benches/supply_ramp.spice; this copy is made fresh so that
+# signoff's rebuilt check compares the two.
+$(RAMP): tools/supply_ramp.py
+	mkdir -p $(dir $@)
+	$(PYTHON) tools/supply_ramp.py $@
+
+DEPS := build/python-packages.stamp
+
+$(DEPS): requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: build $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

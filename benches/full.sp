@@ -9,9 +9,9 @@ luzsensetrim whole circuit: power-up, raw offset, calibration, trimmed offset, g
 .include cells/sense_top.spice
 .include benches/cal_logic.spice
 
-* SUPPLIES
-vdda vdda 0 pwl(0 0 10u {vdd})
-vddd vddd 0 pwl(0 0 10u {vddd})
+* SUPPLIES, 0 to their corner value over 10 us. The ramp has a point every 100 ns up to 20 us,
+* which holds ngspice's step there while the bias starts (tools/supply_ramp.py says why).
+.include benches/supply_ramp.spice
 
 * BIAS CURRENT, 250 nA with its source impedance
 ibias 0 ibias pwl(0 0 {ibias_on} 0 {ibias_on+2u} 250n)
@@ -39,9 +39,10 @@ xdut vdda 0 snsp snsn ibias out det cal det_en trim5 trim4 trim3 trim2 trim1 tri
 cload out 0 5p
 xlogic vddd 0 clk en det trim5 trim4 trim3 trim2 trim1 trim0 cal det_en done sat cal_logic
 
-* The XSPICE bridges make ngspice tighten trtol to 1, which with reltol 1e-4 gave over three
-* times the timepoints. Both relaxed gave the same figures to seven digits at tt.
-.option method=gear reltol=1e-3 xtrtol=7
+* The relaxed reltol gave the same figures as 1e-4 to seven digits at tt and runs in about 50 s of
+* CPU, where 1e-4 took 81 s. Loosening trtol as well (xtrtol=3 or 7) saved a further tenth
+* but lost the step in about one run in four of the mismatch samples.
+.option method=gear reltol=1e-3
 .control
 save v(out) v(snsp) v(snsn) v(en_src) v(done) v(sat) v(cal) i(vdda) v(vdda) v(vddd)
 + v(xdut.xcore.xamp.z) v(xdut.xcore.xamp.common) v(xdut.xcore.x) v(xdut.xcore.y)

@@ -11,9 +11,9 @@ luzsensetrim whole circuit: enable before IBIAS flows, saturated search, retry a
 .include cells/sense_top.spice
 .include benches/cal_logic.spice
 
-* SUPPLIES
-vdda vdda 0 pwl(0 0 10u {vdd})
-vddd vddd 0 pwl(0 0 10u {vddd})
+* SUPPLIES, 0 to their corner value over 10 us. The ramp has a point every 100 ns up to 20 us,
+* which holds ngspice's step there while the bias starts (tools/supply_ramp.py says why).
+.include benches/supply_ramp.spice
 
 * BIAS CURRENT, 250 nA with its source impedance
 ibias 0 ibias pwl(0 0 {ibias_on} 0 {ibias_on+2u} 250n)
@@ -41,9 +41,9 @@ xdut vdda 0 snsp snsn ibias out det cal det_en trim5 trim4 trim3 trim2 trim1 tri
 cload out 0 5p
 xlogic vddd 0 clk en det trim5 trim4 trim3 trim2 trim1 trim0 cal det_en done sat cal_logic
 
-* The XSPICE bridges make ngspice tighten trtol to 1, which with reltol 1e-4 gave over three
-* times the timepoints. Both relaxed gave the same figures to seven digits at tt.
-.option method=gear reltol=1e-3 xtrtol=7
+* This run keeps reltol at 1e-4. With reltol 1e-3 and trtol relaxed (xtrtol=3), ngspice lost the
+* step at the IBIAS pin during the second search.
+.option method=gear reltol=1e-4
 .control
 save v(out) v(snsp) v(snsn) v(en_src) v(done) v(sat) v(vddd)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

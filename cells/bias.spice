@@ -68,6 +68,18 @@ XMNZ2 zmid cald VSS VSS sg13_lv_nmos w=0.15u l=1u          ; as MNZ1
 XCGZ  gzstack VSS cap_cmim w=12u l=12u                    ; supplies the charge of VGZ when CAL falls
 XCZR  VZR VSS cap_cmim w=16u l=16u                        ; stiffens VZR against the plate switch
 
+* CALIBRATION BUFFER OF VZR
+* While CAL is high the plate of Cc is held at VZR, so each swing of OUT pushes Cc dOUT/dt, about
+* 0.5 uA, into VZR one way or the other. With only the 100 nA feed and M6R, VZR fell from 0.30 V
+* to -0.17 V at tt, and with a 500 nA source alone it rose to 1.54 V at ss_cold, where M6R is too
+* weak to sink the kick. During calibration a 1 uA source and a diode of ten M6R units join VZR.
+* At one VGS the ten units carry ten times M6R's 100 nA, so VZR keeps its replica level, and the
+* node is eleven times stiffer both ways.
+XMPRB vzrboost VBP VDDA VDDA sg13_lv_pmos w=16u l=4u ng=4 ; four units of the VBP reference, 1 uA
+XMPRS VZR calb vzrboost VDDA sg13_lv_pmos w=1u l=1u       ; on while CAL is high; 1u long for its off leak at ff_hot
+XMDW  vzrdiode VZR VSS VSS sg13_lv_nmos w=4u l=8u ng=10   ; ten M6U units, gate on VZR
+XMDS  VZR cald vzrdiode VSS sg13_lv_nmos w=1u l=0.5u      ; closes the diode while CAL is high
+
 * WIRE LOADS
 XCW_VBP  VBP  VSS cparasitic c=20f
 XCW_VBPC VBPC VSS cparasitic c=15f
@@ -76,5 +88,7 @@ XCW_VBDC VBDC VSS cparasitic c=15f
 XCW_VGZ  VGZ  VSS cparasitic c=5f
 XCW_VZR  VZR  VSS cparasitic c=5f
 XCW_DCAS dcas VSS cparasitic c=5f
+XCW_BOOST vzrboost VSS cparasitic c=5f
+XCW_DIODE vzrdiode VSS cparasitic c=5f
 
 .ends bias

@@ -30,6 +30,13 @@ xmauxsy VCY VBP VDDA VDDA sg13_lv_pmos w=1u l=4u
 xmauxy VCY Y VSS VSS sg13_lv_nmos w=1u l=4u               $ twin of xmauxx, 4 um2 for the sink VDS match
 xmcasx MIRROR VCX X VSS sg13_lv_nmos w=4u l=2u            $ 45 nA/sq, weak inversion
 xmcasy OUT1 VCY Y VSS sg13_lv_nmos w=4u l=2u              $ twin of xmcasx
+* The auxiliary loop closes through the cascode's source node. A hand estimate (gm from the
+* currents at n U_T, capacitances from the gate areas) puts that pole, gm_cas/C_Y, near 18 Mrad/s,
+* and the auxiliary stage's crossover, gm_aux/C_VCX, near 46 Mrad/s with no added capacitance:
+* about 20 degrees of local margin. Its recovery from the rail during calibration was the edge
+* where ngspice lost the step. About 0.2 pF more moves the crossover near 7 Mrad/s (estimate).
+xccx VCX VSS cap_cmim w=12u l=12u                         $ 0.22 pF, local loop margin near 70 degrees by the estimate
+xccy VCY VSS cap_cmim w=12u l=12u                         $ twin of xccx
 
 * OUTPUT MIRROR
 * Kept small. It carries only the 75 to 95 nA cascode current, its offset share is scaled by

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was read against the specification by readers who had no part in it. Each
-finding below was worked as a concrete case, the architecture was corrected where it
-failed, and no limit was eased. The last column names the run that covers the case.
-Where that run belongs to a part that is not built yet, it says so, and the part is
-listed in ``signoff/pending``.
+Each finding of the plan's reviews is listed with its failing case, its severity, the
+fix taken and the run that covers it. R1 to R5 and M1 to M7 come from the first review
+of the plan; S1 comes from a second one. No limit was eased. Where the covering run
+belongs to a part that is not built yet, the last column says so, and the part is
+listed in ``signoff/pending``. Project rows named here are in
+``signoff/luzsensetrim.toml`` and run in every ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -24,22 +25,28 @@ listed in ``signoff/pending``.
      - The replica diode M6R is one M6 unit at M6's lowest current density (100 nA of
        12 units), MZ is built of MR units, so k = R_Z gm2 only rises with I6.
      - ``loop`` bench at vin 10, 50 and 100 mV at every corner prints ``k`` beside
-       ``pm_deg``. The comparison with a fixed resistor comes with the datasheet.
+       ``pm_deg`` (project row ``nulling_ratio``, at least 1.5). The comparison with a
+       fixed resistor comes with the datasheet, not built yet.
    * - R2
      - A load near moderate inversion leaves the input devices 1.5 to 1.9 U_T of VSD
        at 0 V common mode, so the offset nulled at 0 V differs from the 20/80 mV
        offset by over 1 mV.
      - serious
      - Load kept in weak inversion, pair and load at 150 um2 or more a device.
-     - ``headroom`` bench at every corner (project row ``headroom_ut``, at least 4 U_T),
-       and the offset and gain rows.
+     - ``full`` bench at every corner and 20 mismatch samples: the operating point at
+       the end of the search, both inputs on SNSN at 0 V, gives the least VSD of the
+       input devices in U_T (project row ``headroom_ut``, at least 4). Also the offset
+       and gain rows.
    * - R3
      - EN high before IBIAS flows calibrates a dead amplifier, which ends at code 63
        with DONE high and leaves 7 to 11 mV of offset.
      - serious
      - EN must rise only once IBIAS flows. SAT rises with DONE when the code ends at
        0 or 63, so the system can retry by toggling EN.
-     - ``make late-bias``, a recorded full-circuit run (doc/late_bias.rst).
+     - ``late_bias`` bench at tt: the whole circuit with EN at 50 us and IBIAS at
+       1.1 ms ends its first search with DONE and SAT (row ``late_bias_saturates``),
+       then after EN toggles ends with DONE alone (``late_bias_retry``) and a trimmed
+       offset within 1 mV (``late_bias_offset``).
    * - R4
      - Without a reset at power-up the flops start at random, and an edge-started
        controller misses a restart after a glitch on EN.
@@ -72,8 +79,13 @@ listed in ``signoff/pending``.
      - With MZ off during calibration the free plate of Cc follows OUT beyond the
        rails.
      - minor
-     - The plate is tied to the replica level VZR while CAL is high.
-     - ``full`` bench prints ``plate_max`` and ``plate_min`` during calibration.
+     - The plate is tied to the replica level VZR while CAL is high. That alone let
+       Cc drag VZR to -0.17 V at tt and, with a pull-up added, to 1.54 V at ss_cold, so
+       while CAL is high VZR also gets a 1 uA source and a diode of ten M6R units,
+       which keeps its level and stiffens it both ways (doc/failures.rst).
+     - ``full`` bench at every corner and 20 samples: ``plate_max`` and
+       ``plate_min`` during calibration, project row ``plate_headroom`` (at least
+       0 mV from either rail).
    * - M4
      - The noise stretch is missed at 40 um2.
      - minor
@@ -88,7 +100,8 @@ listed in ``signoff/pending``.
      - The replica stack has no room for a cascoded feed at 1.08 V.
      - minor
      - One long pMOS feed.
-     - The crossing run at slow, cold and 1.08 V, not run yet.
+     - The crossing run at slow, cold and 1.08 V, which comes with the crossing runs,
+       not built yet.
    * - M7
      - The trim sign was unstated.
      - minor

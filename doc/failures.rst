@@ -30,3 +30,116 @@ at ff_hot after calibration. They are now 0.5 um long (2.5 nA).
 A first threshold inverter of two 0.5/2 pMOS with a 0.3/8 nMOS drew about 3 uA at
 ff_hot with its input at the trip point, over the 2 uA budget. Longer devices
 (pMOS 0.5/4, nMOS 0.3/16) and a weaker second inverter give 1.2 uA.
+
+Bias
+----
+
+A plain diode for the DAC unit bias sat in triode, because the nMOS unit needs only
+0.055 V of VGS at tt, less than the 4 U_T on its drain, and DIBL with a narrow feed left
+the load unit 17 % high. This reference was replaced when the DAC moved to pMOS units.
+
+At ff_hot an nMOS of w=2u l=8u carries 6.8 nA at VGS = 0, so a 1 nA nMOS sink with its
+source at VSS cannot be biased there at all. The trim DAC now uses pMOS unit sources from
+VDDA, and the bias block gives VBD and VBDC for them.
+
+Narrow pMOS feeds (w=0.5u and 1.6u) carried 24 % and 11 % more current per um than the
+w=4u reference, and nMOS length scaling was as far off (l=16u carried 1.8 times its
+share). Every ratio in the bias block is now taken from repeated identical units or from
+fingers of the reference width.
+
+The input mirror at 62.5 nA per square sat at VGS = 0.049 V at ff_hot, in triode, and
+the VBP load got 306 nA. Units of w=1u l=8u give 0.131 V there and 0.5 % error.
+
+The first CAL gating, a large pull-down with no reservoirs, kicked VGZ to -0.43 V and
+VZR to about 0 V at ff_hot on the falling edge of CAL. Near-minimum switches, a
+transmission gate between the stack and VGZ, and two cap_cmim reservoirs fixed it. A
+pMOS-only pass had 1.2 MOhm at ff_hot, which with the pull-down leak dropped VGZ by
+4.4 mV, so the nMOS half was added.
+
+VBDC first came from a stacked diode, which put the DAC unit's VSD at its own VSG (0.12
+to 0.36 V over corners). A separate branch holds it at 0.16 to 0.24 V. Its long device
+first had its gate on VBPC and took 54 us to settle at ff_hot; with its gate on VBDC it
+settles in 12 us.
+
+Amplifier
+---------
+
+The first amplifier had a cascoded weak-inversion nMOS mirror load and M6 of twelve
+w1u/l1u units. At ff_hot the low nMOS threshold put X and Y at 0.1 V, below the 0.21 V
+that the cascoded load needs, and the open-loop gain fell to 41 dB (tt 73.6 dB). Raising
+X and Y with denser devices took the input devices' VSD at 0 V common mode below 4 U_T at
+ss_cold, because the pMOS and nMOS thresholds move by different amounts over corners.
+
+The first stage is now a folded cascode. The pair drains into the folding nodes X and Y,
+held near 4 to 6 U_T by long nMOS sinks, so the pair's headroom no longer depends on the
+output level. Plain cascodes gave 62 to 66 dB at ff_hot, because sink and cascode share
+only about 0.24 V there. Regulated cascodes (a small nMOS on each folding node driving
+its cascode's gate) give 87 dB at ff_hot and 97 dB at tt.
+
+M6U is now w0.4u l8u, dense enough that the first-stage output stays at 0.21 V or more
+at ff_hot. A denser M6U (w0.15 to 0.2, l6) gave 1 dB more gain but let k rise to 230 at
+10 mV input and the phase margin fall to 60 degrees. With the dense M6U, MZ of five MRU
+gave k = 1.3 at ff_hot and 100 mV, so MZ has two.
+
+The plate clamp of w0.3u l1u leaked 5.6 nA at ff_hot from Z onto the first-stage output,
+an input error that changes with OUT. Two minimum nMOS in series leak 0.23 nA.
+
+nMOS steering switches of w0.3u l1u put about 40 pA of gate tunnelling each into X or Y
+at 1 V of drive, 0.35 LSB of DNL. The pMOS switches of the present DAC tunnel far less.
+The bit-5 steering node reached 0.59 V at ss_cold with minimum switches, so bits 5 and 4
+have wider ones.
+
+Whole-circuit transient
+-----------------------
+
+The first full bench took 3 min 50 s of CPU at tt. Nearly all of it was device
+evaluation in the PSP model, and most timepoints sat at clock edges, where the XSPICE
+bridges make ngspice cut the step and tighten trtol to 1. The bench now
+
+- makes each DAC bit one device of 2^k unit fingers and the VBD reference one instance
+  with m=62, since the kit draws mismatch on the whole gate area,
+- drives the blocks' own gate inverters straight from the logic's output bridges, whose
+  20 ns edges they take without the kit buffers that stood between,
+- runs for 1.35 ms, and
+- relaxes reltol to 1e-3, which gave the same figures as 1e-4 to seven digits at tt.
+
+One run at tt then took 49 s of CPU (81 s with reltol 1e-4); with the fixes below it takes 42 s. Relaxing trtol too
+(xtrtol=3) cut a further tenth, but ngspice lost the step ("Timestep too small") in 14
+of 60 mismatch runs, during the supply ramp, inside the search and after the last input
+step. It is no longer relaxed.
+
+With reltol 1e-3 alone, ngspice still lost the step in about one run in ten at ss_cold,
+always during the supply ramp and mostly reported at the IBIAS pin. A failing run
+failed as well with gmin, abstol, vntol, rshunt or cshunt changed and with either matrix
+solver, and passed when the ramp was cut into points 100 ns apart, which holds the step there:
+a run of the first 30 us failed in 6 of 60 seeds at ss_cold with the two-point ramp, and
+in none of 300 (100 seeds at each corner) with the fine one. The supplies now come from
+benches/supply_ramp.spice, which tools/supply_ramp.py writes.
+
+Calibration plate and VZR
+-------------------------
+
+While CAL is high the free plate of Cc is held at VZR, and VZR had only its 100 nA feed,
+M6R and a 0.38 pF reservoir against Cc's 1 pF. When OUT fell from the rail after the first
+decision, Cc pulled VZR from 0.30 V to -0.17 V at tt, in the 8 of 20 mismatch samples
+whose search cleared bit 5. A 500 nA source switched on by CAL held the plate 244 mV or
+more inside the rails at tt (20 samples; with 250 nA the worst of them still fell to
+0.10 V), but at ss_cold the rising edges of OUT then lifted VZR to 1.54 V, 0.46 V above
+VDDA, in 18 of 20 samples, because M6R alone was too weak to sink the kick there. During
+calibration VZR now also gets a diode of ten M6R units beside a 1 uA source. At one VGS
+the diode carries ten times M6R's current, so VZR keeps its replica level while the node
+is eleven times stiffer both ways. The plate then kept 276 mV or more from either rail
+at ss_cold (row plate_headroom, 20 samples).
+
+Regulated cascodes during calibration
+-------------------------------------
+
+With both fixes above, ngspice still lost the step in 1 of 61 runs of the full bench
+(tt, mismatch sample 17) at 282.5 us. The first decision had just cleared bit 5, and VCY,
+the gate of the Y-side cascode, was coming down from the rail while OUT began to fall.
+By a hand estimate the auxiliary loop of each regulated cascode had about 20 degrees of
+margin, because its crossover (gm_aux over the 40 fF at VCX) lay above the pole at the
+folding node. A 0.22 pF cap_cmim on VCX and on VCY brings the estimate near 70 degrees.
+That sample then ran through, and a run of the first 300 us lost the step in none of 80
+seeds at tt (1 of 80 before). Settling at tt went from 8.84 to 8.44 us and the phase
+margin at 100 mV from 72.1 to 71.8 degrees; the DC gain and noise did not move.

@@ -171,6 +171,7 @@ def test_plate_headroom_takes_the_nearer_rail():
     assert measure.plate_headroom(1.2, 1.0, 0.3) == pytest.approx(0.2)
     assert measure.plate_headroom(1.2, 0.5, 0.1) == pytest.approx(0.1)
     assert measure.plate_headroom(1.2, 1.3, 0.3) == pytest.approx(-0.1)
+    assert measure.plate_headroom(1.2, 0.4, -0.17) == pytest.approx(-0.17)
 
 
 # CALIBRATION TIMING

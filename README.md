@@ -18,7 +18,41 @@ A two-stage Miller op-amp (pMOS input pair, NMOS common-source second stage) is 
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (every block as transistors of the kit, with
+estimated wire loads; no layout is drawn yet). They come from one `signoff run
+signoff/luzsensetrim.toml` (`make check`) on this machine. "3 corners x 20" means the
+row ran at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C) with 20
+fixed-seed mismatch samples each, and the worst sample is given.
+
+| Row | Limit | Figure | Run (bench, corners) | Source |
+|---|---|---|---|---|
+| Gain, typical corner (gain_tt) | 7.92 to 8.08 | 7.9992 | full, tt, no mismatch | schematic |
+| Gain after calibration (gain) | 7.92 to 8.08 | 7.9815 to 8.0278 | full, 3 corners x 20 | schematic |
+| Offset after calibration (offset) | at most 1000 uV | 320.8 uV worst (tt sample 4) | full, 3 corners x 20 | schematic |
+| Offset stretch (offset_stretch) | at most 400 uV | 320.8 uV worst, met | full, 3 corners x 20 | schematic |
+| Offset before calibration, trim at mid-scale | reported | 5.4 to 1292.8 uV | full, 3 corners x 20 | schematic |
+| Clock cycles from EN to DONE (done_cycles) | at most 112 | 102.5 | full, 3 corners x 20 | schematic |
+| Analog supply power at 50 mV, clock stopped (power) | at most 10 uW | 4.27 uW | full, tt, no mismatch | schematic |
+| Phase margin, gain-8 loop, 5 pF (phase_margin) | at least 60 deg | 68.7 deg worst (ff_hot, 100 mV) | loop, 3 corners at 10, 50, 100 mV | schematic |
+| Open-loop DC gain at 50 mV (dc_gain) | at least 70 dB | 87.0 dB worst (ff_hot) | openloop, 3 corners | schematic |
+| Settling to 0.4 mV, 25-75-25 mV steps (settling) | at most 25 us | 10.0 us worst (ff_hot) | step, 3 corners | schematic |
+| Input noise at 1 kHz (noise, stretch) | at most 120 nV/rtHz | 140 to 201 nV/rtHz, missed | noise, 3 corners | schematic |
+| R_Z gm2 of MZ and M6 (project row nulling_ratio) | at least 1.5 | 3.40 to 54.4 | loop, 3 corners at 10, 50, 100 mV | schematic |
+| Least VSD of the input pair at 0 V common mode (headroom_ut) | at least 4 U_T | 6.85 U_T worst (ff_hot) | full, 3 corners x 20 | schematic |
+| Cc plate distance from the rails during calibration (plate_headroom) | at least 0 mV | 146.5 mV worst (ff_hot) | full, 3 corners x 20 | schematic |
+| Offset with SNSN 10 mV above VSS, OUT against SNSN (offset_snsn) | at most 1000 uV | 64.0 uV | full, tt, vsnsn = 10 mV | schematic |
+| EN before IBIAS: DONE and SAT after the first search (late_bias_saturates) | both high | both high | late_bias, tt | schematic |
+| After EN toggles: DONE without SAT (late_bias_retry) | DONE only | DONE only | late_bias, tt | schematic |
+| Offset after the retried calibration (late_bias_offset) | at most 1000 uV | 63.9 uV | late_bias, tt | schematic |
+
+Rows not built yet (model agreement, logic bench, reset test and flow rows) are listed in
+`signoff/pending` with the parts that carry them. Design failures met on the way are in
+`doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
+
+One run of the full bench (1.35 ms of the whole circuit with the calibration logic in
+d_cosim) took 42 s of CPU at tt and 44 to 49 s for sample 1 at each corner, measured with
+`/usr/bin/time` on this machine. The whole `signoff run` (62 full runs, 9 loop, 3 openloop,
+3 step, 3 noise and 1 late_bias run) took about 10 minutes on 8 cores.
 
 ## Ports
 
@@ -44,14 +78,14 @@ Two commands do all set-up on a fresh machine with the tools listed below:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the calibration logic for d_cosim and runs the whole circuit at the typical corner, printing its figures |
-| `make check` | builds everything, runs the unit tests (`pytest`), then `signoff run` on `signoff/luzsensetrim.toml` |
+| `make` | builds the calibration logic for d_cosim and runs the whole circuit (full bench) at the typical corner without mismatch, printing its figures |
+| `make check` | installs the Python packages of `requirements.txt`, builds everything, runs the unit tests (`pytest`), then `signoff run` on `signoff/luzsensetrim.toml` |
 
 CI runs `.ci/run`, which installs the Python packages in `requirements.txt`, calls `make check` and prints `signoff/pending`.
 
 The project needs the `signoff` command, which is this project's sign-off. It runs every bench at the typical, slow-cold and fast-hot corners (with fixed-seed mismatch samples where matching matters) and holds each figure to the specification's limits in `signoff/luzsensetrim.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which CI prints.
 
-Tools used: ngspice 45 with d_cosim, Verilator, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`. `make gmid` redraws the gm/ID tables (it also needs matplotlib).
+Tools used: ngspice 45 with d_cosim, Verilator with g++, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`. `make gmid` redraws the gm/ID tables (it also needs matplotlib).
 
 ## Layout of the repository
 
@@ -62,6 +96,6 @@ Tools used: ngspice 45 with d_cosim, Verilator, the IHP SG13G2 kit in `$PDK_ROOT
 | `benches/` | the sign-off benches (plain ngspice decks), their post-processing, and `block/` benches for each cell |
 | `luzsensetrim/` | the measurements that the benches' post scripts use |
 | `sizing/` | the gm/ID sweep deck and its plot |
-| `tools/` | `open_loop_netlist.py`, which writes the loop benches' copy of `sense_top` with its loop broken |
+| `tools/` | `open_loop_netlist.py`, which writes the loop benches' copy of `sense_top` with its loop broken, and `supply_ramp.py`, which writes `benches/supply_ramp.spice` |
 | `tests/` | unit tests, with their own decks in `tests/cases/` |
 | `doc/` | design review, design failures and recorded runs |
