@@ -39,9 +39,9 @@ xdut vdda 0 snsp snsn ibias out det cal det_en trim5 trim4 trim3 trim2 trim1 tri
 cload out 0 5p
 xlogic vddd 0 clk en det trim5 trim4 trim3 trim2 trim1 trim0 cal det_en done sat cal_logic
 
-* The relaxed reltol gave the same figures as 1e-4 to seven digits at tt and runs in about 50 s of
-* CPU, where 1e-4 took 81 s. Loosening trtol as well (xtrtol=3 or 7) saved a further tenth
-* but lost the step in about one run in four of the mismatch samples.
+* The relaxed reltol gave the same figures as 1e-4 to seven digits at tt, in 49 s of CPU against
+* 81 s (measured before the VZR buffer and the cascode caps; a tt run now takes 42 s). Loosening
+* trtol as well (xtrtol=3 or 7) saved a further tenth but lost the step in 14 of 60 mismatch runs.
 .option method=gear reltol=1e-3
 .control
 save v(out) v(snsp) v(snsn) v(en_src) v(done) v(sat) v(cal) i(vdda) v(vdda) v(vddd)

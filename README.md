@@ -81,7 +81,7 @@ Two commands do all set-up on a fresh machine with the tools listed below:
 | `make` | builds the calibration logic for d_cosim and runs the whole circuit (full bench) at the typical corner without mismatch, printing its figures |
 | `make check` | installs the Python packages of `requirements.txt`, builds everything, runs the unit tests (`pytest`), then `signoff run` on `signoff/luzsensetrim.toml` |
 
-CI runs `.ci/run`, which installs the Python packages in `requirements.txt`, calls `make check` and prints `signoff/pending`.
+CI runs `.ci/run`, which checks that the tools are present, calls `make check` (which installs the Python packages in `requirements.txt`) and prints `signoff/pending`.
 
 The project needs the `signoff` command, which is this project's sign-off. It runs every bench at the typical, slow-cold and fast-hot corners (with fixed-seed mismatch samples where matching matters) and holds each figure to the specification's limits in `signoff/luzsensetrim.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which CI prints.
 
