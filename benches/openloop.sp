@@ -1,4 +1,6 @@
-luzsensetrim open-loop gain at 50 mV input, divider and 5 pF as load
+luzsensetrim open-loop gain across the input range, divider and 5 pF as load
+
+.param vin=0.05
 
 .include cells/core.spice
 .include build/bench/sense_open.spice
@@ -8,7 +10,7 @@ vddd vddd 0 {vddd}
 ibias 0 ibias 250n
 rbias ibias 0 100meg
 cbias ibias 0 2p
-vshunt snsp_src 0 0.05
+vshunt snsp_src 0 {vin}
 rsnsp snsp_src snsp 10
 
 * The servo closes the loop through 1 GH at DC and opens it above a few
