@@ -156,6 +156,13 @@ def cycles_between(start_time, end_time, period):
     return (end_time - start_time) / period
 
 
+def least(*values):
+    """The smallest of several margins."""
+    if not values:
+        raise MeasurementError("no values")
+    return min(values)
+
+
 def slowest(*times):
     if not times:
         raise MeasurementError("no settling times")

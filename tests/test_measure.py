@@ -180,3 +180,11 @@ def test_cycles_between():
     assert measure.cycles_between(250e-6, 1.285e-3, 10e-6) == pytest.approx(103.5)
     with pytest.raises(MeasurementError):
         measure.cycles_between(1.3e-3, 250e-6, 10e-6)
+
+
+def test_least_in_either_order():
+    assert measure.least(61.0, 75.5) == 61.0
+    assert measure.least(75.5, 61.0) == 61.0
+    assert measure.least(-3.0, 80.0) == -3.0
+    with pytest.raises(MeasurementError):
+        measure.least()
