@@ -2,7 +2,12 @@ luzsensetrim open-loop gain across the input range, divider and 5 pF as load
 
 .param vin=0.05
 
+* The core's own configuration lists only core, so the deck brings the other blocks.
+.include cells/bias.spice
 .include cells/core.spice
+.include cells/feedback.spice
+.include cells/cal_switch.spice
+.include cells/detector.spice
 .include build/bench/sense_open.spice
 
 vdda vdda 0 {vdd}

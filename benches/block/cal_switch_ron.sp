@@ -1,10 +1,6 @@
 calibration switches on-resistance and leakage
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../cells/cal_switch.spice
-.include ../../cells/feedback.spice
-.param vdd=1.2
+.include cells/cal_switch.spice
+.include cells/feedback.spice
 .option method=gear reltol=1e-4
 
 vsnsp snsp 0 0.1

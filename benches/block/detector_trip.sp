@@ -1,10 +1,5 @@
 detector trip point, current and delay
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../cells/detector.spice
-.include sg13g2_stdcell.spice
-.param vdd=1.2 vddd=1.2
+.include cells/detector.spice
 .option method=gear reltol=1e-4
 
 vhalf half 0 {vdd/2}

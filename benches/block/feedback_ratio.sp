@@ -1,9 +1,5 @@
 feedback network ratio, resistance and noise
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../cells/feedback.spice
-.param vdd=1.2
+.include cells/feedback.spice
 .option method=gear reltol=1e-4
 
 * RATIO AND RESISTANCE
