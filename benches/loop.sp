@@ -17,6 +17,11 @@ rsnsp snsp_src snsp 10
 xdut vdda 0 snsp 0 ibias out det 0 0 vddd 0 0 0 0 0 out_amp tap tap sense_open
 cload out 0 5p
 
+* CC REFERENCE
+* A copy of Cc outside the loop gives its value at the corner, for R_Z from the branch's voltages.
+xccref ccref 0 cap_cmim w=26u l=26u
+vccref ccref 0 dc 0 ac 1
+
 * INJECTION, series source from the amplifier to its load, current into the load side
 vinject out out_amp dc 0 ac 1
 iinject 0 out dc 0 ac 0
@@ -26,18 +31,10 @@ iinject 0 out dc 0 ac 0
 op
 echo "vout_dc = $&v(out)"
 
-* NULLING RATIO, R_Z gm2 from the operating point
-let gm2 = @n.xdut.xcore.xamp.xm6_1.nsg13_lv_nmos[gm]
-let unit = 2
-repeat 11
-  let gm2 = gm2 + @n.xdut.xcore.xamp.xm6_{$&unit}.nsg13_lv_nmos[gm]
-  let unit = unit + 1
-end
-let gz = @n.xdut.xcore.xamp.xmz_1.nsg13_lv_nmos[gds] + @n.xdut.xcore.xamp.xmz_2.nsg13_lv_nmos[gds]
-let k = gm2 / gz
-let gm2_us = gm2 * 1e6
-echo "gm2_us = $&gm2_us"
-echo "k = $&k"
+* MZ gate drive over its source (review M6)
+let vgz_minus_out1_mv = 1000 * (v(xdut.vgz) - v(xdut.xcore.xamp.out1))
+echo "vgz_minus_out1_mv = $&vgz_minus_out1_mv"
+
 ac dec 40 10 100meg
 let vx_voltage = v(out)
 let ix_voltage = i(vinject)
@@ -46,7 +43,11 @@ alter @iinject[acmag] = 1
 ac dec 40 10 100meg
 let vx_current = v(out)
 let ix_current = i(vinject)
+let v_out1 = v(xdut.xcore.xamp.out1)
+let v_z = v(xdut.xcore.xamp.z)
+let i_ccref = -i(vccref)
 wrdata loop_ac.txt real(ac1.vx_voltage) imag(ac1.vx_voltage) real(ac1.ix_voltage) imag(ac1.ix_voltage)
 + real(vx_current) imag(vx_current) real(ix_current) imag(ix_current)
++ real(v_out1) imag(v_out1) real(v_z) imag(v_z) real(i_ccref) imag(i_ccref)
 .endc
 .end

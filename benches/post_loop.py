@@ -5,21 +5,29 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luzsensetrim.measure import phase_margin, read_table, tian_loop_gain  # noqa: E402
+from luzsensetrim.measure import nulling_ratio, phase_margin, read_table, tian_loop_gain  # noqa: E402
 
 
 def main():
-    data = read_table(Path(os.environ["SIGNOFF_DIR"]) / "loop_ac.txt", 16)
+    data = read_table(Path(os.environ["SIGNOFF_DIR"]) / "loop_ac.txt", 28)
     frequency = data[:, 0]
     vx_voltage = data[:, 1] + 1j * data[:, 3]
     ix_voltage = data[:, 5] + 1j * data[:, 7]
     vx_current = data[:, 9] + 1j * data[:, 11]
     ix_current = data[:, 13] + 1j * data[:, 15]
+    v_out1 = data[:, 17] + 1j * data[:, 19]
+    v_z = data[:, 21] + 1j * data[:, 23]
+    i_ccref = data[:, 25] + 1j * data[:, 27]
     loop = tian_loop_gain(vx_voltage, ix_voltage, vx_current, ix_current)
     crossover, margin = phase_margin(frequency, loop)
     print(f"loop_dc_db = {20 * math.log10(abs(loop[0])):.2f}")
     print(f"crossover_khz = {crossover / 1e3:.2f}")
     print(f"pm_deg = {margin:.2f}")
+
+    gm2, resistance, ratio = nulling_ratio(frequency, v_out1, v_z, vx_current, i_ccref, 1e4)
+    print(f"gm2_us = {gm2 * 1e6:.3f}")
+    print(f"rz_kohm = {resistance / 1e3:.1f}")
+    print(f"k = {ratio:.3f}")
 
 
 if __name__ == "__main__":

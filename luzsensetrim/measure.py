@@ -106,6 +106,30 @@ def phase_margin(frequency, loop_gain):
     return crossover, 180.0 + math.degrees(phase_at)
 
 
+def nulling_ratio(frequency, v_out1, v_z, v_out, i_ccref, branch_frequency):
+    """R_Z gm2 of the second stage from the loop bench's current run.
+
+    With 1 A into OUT and the loop closed, M6 takes the whole current at the
+    lowest frequency, so gm2 = 1 / v(OUT1) there. At branch_frequency the Cc
+    branch carries jwCc (v(OUT) - v(Z)), the same current that flows through
+    MZ from Z to OUT1. i_ccref is the current of a copy of Cc driven by 1 V.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency[0] * 10 > branch_frequency or frequency[-1] < branch_frequency:
+        raise MeasurementError("branch frequency outside the sweep, or too near its start")
+    gm2 = (1.0 / v_out1[0]).real
+    if gm2 <= 0:
+        raise MeasurementError(f"OUT1 does not rise with current into OUT: gm2 = {gm2}")
+    index = int(np.argmin(np.abs(frequency - branch_frequency)))
+    branch_current = i_ccref[index] * (v_out[index] - v_z[index])
+    if abs(branch_current) == 0:
+        raise MeasurementError("no current in the Cc branch")
+    resistance = ((v_z[index] - v_out1[index]) / branch_current).real
+    if resistance <= 0:
+        raise MeasurementError(f"R_Z is not positive: {resistance}")
+    return gm2, resistance, gm2 * resistance
+
+
 # SETTLING
 
 def settling_time(time, value, step_time, end_time, band):

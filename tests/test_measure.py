@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from luzsensetrim import measure
-from luzsensetrim.measure import MeasurementError
+from luzsensetrim.measure import MeasurementError, nulling_ratio
 
 
 # OFFSET AND GAIN
@@ -188,3 +188,39 @@ def test_least_in_either_order():
     assert measure.least(-3.0, 80.0) == -3.0
     with pytest.raises(MeasurementError):
         measure.least()
+
+
+def branch_case(gm2, resistance, capacitance):
+    frequency = np.logspace(1, 8, 281)
+    omega = 2j * np.pi * frequency
+    v_out = np.full(frequency.size, 1e-3 + 2e-4j)
+    v_out1 = np.full(frequency.size, 0.05 - 0.01j)
+    v_out1[0] = 1 / gm2
+    v_z = (omega * capacitance * resistance * v_out + v_out1) / (1 + omega * capacitance * resistance)
+    return frequency, v_out1, v_z, v_out, omega * capacitance
+
+
+def test_nulling_ratio_known_branch():
+    frequency, v_out1, v_z, v_out, i_ccref = branch_case(20e-6, 150e3, 1e-12)
+    gm2, resistance, ratio = nulling_ratio(frequency, v_out1, v_z, v_out, i_ccref, 1e4)
+    assert gm2 == pytest.approx(20e-6, rel=1e-6)
+    assert resistance == pytest.approx(150e3, rel=1e-6)
+    assert ratio == pytest.approx(3.0, rel=1e-6)
+
+
+def test_nulling_ratio_scales_with_cc_reference():
+    frequency, v_out1, v_z, v_out, i_ccref = branch_case(20e-6, 150e3, 1e-12)
+    _, resistance, _ = nulling_ratio(frequency, v_out1, v_z, v_out, 2 * i_ccref, 1e4)
+    assert resistance == pytest.approx(75e3, rel=1e-6)
+
+
+def test_nulling_ratio_rejects_swapped_nodes_and_bad_sweep():
+    frequency, v_out1, v_z, v_out, i_ccref = branch_case(20e-6, 150e3, 1e-12)
+    with pytest.raises(MeasurementError):
+        nulling_ratio(frequency, v_z, v_out1, v_out, i_ccref, 1e4)
+    with pytest.raises(MeasurementError):
+        nulling_ratio(frequency, -v_out1, v_z, v_out, i_ccref, 1e4)
+    with pytest.raises(MeasurementError):
+        nulling_ratio(frequency, v_out1, v_z, v_out, i_ccref, 1e9)
+    with pytest.raises(MeasurementError):
+        nulling_ratio(frequency, v_out1, v_z, v_out, i_ccref, 20)

@@ -1,14 +1,8 @@
 Bias block operating point, start-up and DAC unit load
 
-* CORNER
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
 .option method=gear reltol=1e-4 noinit
 
-.include ../../cells/bias.spice
+.include cells/bias.spice
 
 * SUPPLIES
 * The operating points use the DC values. The start-up transient ramps both supplies in 10 us.
