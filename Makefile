@@ -7,7 +7,7 @@ COSIM := build/cosim/cal_sar_cosim.so
 OPEN_LOOP := build/bench/sense_open.spice
 LOCAL_LOOP := build/bench/sense_local.spice
 
-.PHONY: all build check test signoff gmid clean
+.PHONY: all build check test signoff gmid crossings mismatch clean
 
 all: build
 	$(SIGNOFF) sim $(CONFIG) full --corner tt --samples 0
@@ -51,6 +51,22 @@ signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff
+
+# CROSSINGS AND MISMATCH
+# Both run outside CI. Their figures are recorded in doc/crossings.rst and doc/mismatch.rst.
+CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_low,ff_cold_high,sf,fs,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := feedback_ratio cal_switch_ron detector_trip bias_op trim_dac_code loop openloop full
+JOBS ?= 8
+
+crossings: build
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/crossings > build/crossings.log 2>&1; \
+		status=$$?; cat build/crossings.log; exit $$status
+
+mismatch: build
+	$(SIGNOFF) sim $(CONFIG) full --corner tt,ss_cold,ff_hot --samples 100 --seed 1 -j $(JOBS) \
+		--out build/mismatch > build/mismatch.log 2>&1; \
+		status=$$?; cat build/mismatch.log; exit $$status
 
 # gm/ID and intrinsic-gain tables for sizing, tt and 27 C
 gmid:
