@@ -7,7 +7,7 @@ COSIM := build/cosim/cal_sar_cosim.so
 OPEN_LOOP := build/bench/sense_open.spice
 LOCAL_LOOP := build/bench/sense_local.spice
 
-.PHONY: all build check test signoff gmid clean
+.PHONY: all build layout rules check test signoff gmid clean
 
 all: build
 	$(SIGNOFF) sim $(CONFIG) full --corner tt --samples 0
@@ -38,6 +38,7 @@ $(RAMP): tools/supply_ramp.py
 	$(PYTHON) tools/supply_ramp.py $@
 
 DEPS := build/python-packages.stamp
+GDS := build/gds/core.gds
 
 $(DEPS): requirements.txt
 	mkdir -p $(dir $@)
@@ -47,10 +48,22 @@ $(DEPS): requirements.txt
 test: build $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	$(SIGNOFF) run $(CONFIG)
+# The core's drawing; its PNG is redrawn by hand with tools/layout_png.py under KLayout's Python.
+layout: $(GDS)
 
-check: test signoff
+$(GDS): layout/core.py cells/core.spice cells/opamp.spice cells/trim_dac.spice $(DEPS)
+	$(PYTHON) layout/core.py $@
+
+# LU.b and the wide-metal spacings, measured by our own script
+rules: $(GDS)
+	$(PYTHON) tools/layout_rules.py $(GDS)
+
+# Both configurations run even when the first fails, and either failure fails the target.
+signoff: build layout
+	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(SIGNOFF) run signoff/core.toml || status=$$?; exit $$status
+
+check: test rules signoff
 
 # gm/ID and intrinsic-gain tables for sizing, tt and 27 C
 gmid:

@@ -79,16 +79,4 @@ xmcaln2 CALD CALB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmclamp1 Z CALD CLAMP VSS sg13_lv_nmos w=0.15u l=0.13u
 xmclamp2 CLAMP CALD VZR VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* WIRE LOADS
-xcw_x X VSS cparasitic c=15f
-xcw_y Y VSS cparasitic c=15f
-xcw_common COMMON VSS cparasitic c=10f
-xcw_out1 OUT1 VSS cparasitic c=15f
-xcw_mirror MIRROR VSS cparasitic c=10f
-xcw_vcx VCX VSS cparasitic c=5f
-xcw_vcy VCY VSS cparasitic c=5f
-xcw_vbn VBN VSS cparasitic c=10f
-xcw_z Z VSS cparasitic c=10f
-xcw_out OUT VSS cparasitic c=60f                          $ includes the Cc bottom plate
-
 .ends opamp

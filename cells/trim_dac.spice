@@ -72,11 +72,4 @@ xmu2 UNIT2 VBD VDDA VDDA sg13_lv_pmos w=4u l=8u ng=4
 xmu1 UNIT1 VBD VDDA VDDA sg13_lv_pmos w=2u l=8u ng=2
 xmu0 UNIT0 VBD VDDA VDDA sg13_lv_pmos w=1u l=8u
 
-* WIRE LOADS
-xcw_x X VSS cparasitic c=20f
-xcw_y Y VSS cparasitic c=20f
-xcw_vbd VBD VSS cparasitic c=20f
-xcw_vbdc VBDC VSS cparasitic c=10f
-xcw_steer5 STEER5 VSS cparasitic c=5f
-
 .ends trim_dac
