@@ -6,6 +6,7 @@ RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 COSIM := build/cosim/cal_sar_cosim.so
 OPEN_LOOP := build/bench/sense_open.spice
 LOCAL_LOOP := build/bench/sense_local.spice
+TRIM_TRANSFER := build/bench/sense_trim.spice
 
 .PHONY: all build check test signoff gmid clean
 
@@ -14,7 +15,7 @@ all: build
 
 RAMP := build/bench/supply_ramp.spice
 
-build: $(COSIM) $(OPEN_LOOP) $(LOCAL_LOOP) $(RAMP)
+build: $(COSIM) $(OPEN_LOOP) $(LOCAL_LOOP) $(TRIM_TRANSFER) $(RAMP)
 
 # vlnggen names its library after the first .v file, so the .sv sources give
 # a bare ".so" that is renamed here.
@@ -30,6 +31,9 @@ $(OPEN_LOOP): cells/sense_top.spice tools/open_loop_netlist.py
 
 $(LOCAL_LOOP): cells/opamp.spice cells/core.spice cells/sense_top.spice tools/local_loop_netlist.py
 	$(PYTHON) tools/local_loop_netlist.py cells $@
+
+$(TRIM_TRANSFER): cells/opamp.spice cells/core.spice cells/sense_top.spice tools/trim_transfer_netlist.py
+	$(PYTHON) tools/trim_transfer_netlist.py cells $@
 
 # The benches include the committed benches/supply_ramp.spice; this copy is made fresh so that
 # signoff's rebuilt check compares the two.

@@ -1,4 +1,4 @@
-.subckt trim_dac VDDA VSS X Y VBD VBDC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt trim_dac VDDA VSS X Y VBD VBDC CAL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * GATE DRIVE
 * TRIMBk is low for a set bit and opens the path to X, TRIMDk is low for a clear bit and opens the path to Y.
@@ -31,7 +31,7 @@ xmj0n TRIMD0 TRIMB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * A set bit steers its units into X, which raises OUT. The switches are pMOS with the well on VDDA,
 * because pMOS gate tunnelling is far below the nMOS figure, and their gate areas stay near the
 * minimum. The switches of bits 5 and 4 are wider so that the steering node stays below 0.6 V at ss_cold.
-xmsx5 X TRIMB5 STEER5 VDDA sg13_lv_pmos w=0.6u l=0.13u     $ 32 nA at a VSG of about 0.55 V at ss_cold
+xmsx5 X TRIMB5 STEER5 VDDA sg13_lv_pmos w=0.6u l=0.13u     $ 16 nA at a VSG of about 0.55 V at ss_cold
 xmsy5 Y TRIMD5 STEER5 VDDA sg13_lv_pmos w=0.6u l=0.13u
 xmsx4 X TRIMB4 STEER4 VDDA sg13_lv_pmos w=0.3u l=0.13u
 xmsy4 Y TRIMD4 STEER4 VDDA sg13_lv_pmos w=0.3u l=0.13u
@@ -45,7 +45,7 @@ xmsx0 X TRIMB0 STEER0 VDDA sg13_lv_pmos w=0.15u l=0.13u
 xmsy0 Y TRIMD0 STEER0 VDDA sg13_lv_pmos w=0.15u l=0.13u
 
 * CASCODES
-* One cascode a bit at the unit cascode density (1 nA per 1u/2u finger), so VBDC holds every unit
+* One cascode a bit at the unit cascode density (0.5 nA per 1u/2u finger), so VBDC holds every unit
 * at the same VSD and the switch drop never reaches the units.
 xmc5 STEER5 VBDC UNIT5 VDDA sg13_lv_pmos w=32u l=2u ng=32
 xmc4 STEER4 VBDC UNIT4 VDDA sg13_lv_pmos w=16u l=2u ng=16
@@ -55,14 +55,22 @@ xmc1 STEER1 VBDC UNIT1 VDDA sg13_lv_pmos w=2u l=2u ng=2
 xmc0 STEER0 VBDC UNIT0 VDDA sg13_lv_pmos w=1u l=2u
 
 * HALF UNIT
-* Two units in series carry half the unit current with the unit geometry. It always sources into Y,
-* which centres the search window, and its cascode matches the stack VSD of the bit units.
+* Two units in series carry half the unit current with the unit geometry, and its cascode matches
+* the stack VSD of the bit units. It sources into Y while CAL is high and into X after calibration.
+* The search ends on the largest code below the null, up to one LSB low, and moving the half unit
+* from Y to X afterwards raises OUT by half an LSB, which centres the residual on zero.
 xmh_top HALFMID VBD VDDA VDDA sg13_lv_pmos w=1u l=8u
 xmh_bot HALF VBD HALFMID VDDA sg13_lv_pmos w=1u l=8u
-xmhc Y VBDC HALF VDDA sg13_lv_pmos w=1u l=2u
+xmhc STEERH VBDC HALF VDDA sg13_lv_pmos w=1u l=2u
+xmci CALB CAL VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
+xmcin CALB CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmcj CALD CALB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
+xmcjn CALD CALB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmshx X CALD STEERH VDDA sg13_lv_pmos w=0.15u l=0.13u     $ on while CAL is low
+xmshy Y CALB STEERH VDDA sg13_lv_pmos w=0.15u l=0.13u     $ on while CAL is high
 
 * UNIT SOURCES
-* Each bit is one device of 2^k unit fingers (1u/8u, 1 nA at VBD). The kit draws mismatch on the
+* Each bit is one device of 2^k unit fingers (1u/8u, 0.5 nA at VBD). The kit draws mismatch on the
 * whole gate area, which gives a bit the spread of 2^k separate units, and the whole-circuit
 * transient runs far faster than with 63 devices.
 xmu5 UNIT5 VBD VDDA VDDA sg13_lv_pmos w=32u l=8u ng=32

@@ -167,3 +167,83 @@ def slowest(*times):
     if not times:
         raise MeasurementError("no settling times")
     return max(times)
+
+
+# TRIM TRANSFER
+
+CALIBRATION_FIELDS = 9
+
+
+def read_trim_transfer(text):
+    """Static nulls and calibrations from the trim transfer bench's log.
+
+    A null line is `null CODE OFFSET`, a calibration line is `calibration OFFSET CODE DONE
+    OUT_LOW SNSN_LOW SNSP_LOW OUT_HIGH SNSN_HIGH SNSP_HIGH`.
+    """
+    nulls = {}
+    calibrations = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("null", "calibration"):
+            continue
+        expected = 3 if words[0] == "null" else 1 + CALIBRATION_FIELDS
+        if len(words) != expected:
+            raise MeasurementError(f"garbled {words[0]} line: {line.strip()}")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError as error:
+            raise MeasurementError(f"garbled {words[0]} line: {line.strip()}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"value that is not finite: {line.strip()}")
+        if words[0] == "null":
+            nulls[whole_code(values[0])] = values[1]
+        else:
+            calibrations.append((values[0], whole_code(values[1])) + tuple(values[2:]))
+    if len(nulls) < 2:
+        raise MeasurementError("fewer than two static nulls")
+    if not calibrations:
+        raise MeasurementError("no calibrations")
+    return nulls, calibrations
+
+
+def whole_code(value):
+    code = round(value)
+    if abs(value - code) > 0.01 or not 0 <= code <= 63:
+        raise MeasurementError(f"not a trim code: {value}")
+    return code
+
+
+def trim_transfer(nulls, calibrations):
+    """LSB, trimmed window and unsure zones from static nulls and calibrations.
+
+    nulls maps an edge code T to the offset at which DET trips with T forced and CAL high.
+    Each calibration is (offset, code, done, out_low, snsn_low, snsp_low, out_high, snsn_high,
+    snsp_high). The code falls as the offset rises, so the calibrated edge of T lies between
+    the greatest offset that gave T or more and the least offset that gave less. The unsure
+    zone of T spans that bracket and the static null.
+    """
+    codes = sorted(nulls)
+    lsb = (nulls[codes[0]] - nulls[codes[-1]]) / (codes[-1] - codes[0])
+    if lsb <= 0:
+        raise MeasurementError(f"the nulls do not fall with the code: {nulls}")
+
+    residuals = []
+    for offset, code, done, out_low, snsn_low, snsp_low, out_high, snsn_high, snsp_high \
+            in calibrations:
+        if done < 0.5:
+            raise MeasurementError(f"calibration at {offset} did not finish")
+        residual, _ = offset_and_gain(snsp_low - snsn_low, out_low - snsn_low,
+                                      snsp_high - snsn_high, out_high - snsn_high)
+        residuals.append(residual)
+
+    zones = {}
+    for edge_code in codes:
+        below = [offset for offset, code, *_ in calibrations if code >= edge_code]
+        above = [offset for offset, code, *_ in calibrations if code < edge_code]
+        if not below or not above:
+            raise MeasurementError(f"edge {edge_code} is not bracketed by the calibrations")
+        points = (max(below), min(above), nulls[edge_code])
+        zones[edge_code] = max(points) - min(points)
+
+    return {"lsb": lsb, "window_low": min(residuals), "window_high": max(residuals),
+            "zones": zones}
