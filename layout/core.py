@@ -50,6 +50,12 @@ DEVICES = {
     "xmc": ("p", 1.0, 2.0, 1),             # one 1u/2u finger per unit, 2^k per bit
     "xmh": ("p", 1.0, 8.0, 1),             # xmh_top and xmh_bot
     "xmhc": ("p", 1.0, 2.0, 1),
+    "xmci": ("p", 0.3, 0.5, 1),            # the DAC's own CAL inverters
+    "xmcin": ("n", 0.15, 0.13, 1),
+    "xmcj": ("p", 0.3, 0.5, 1),
+    "xmcjn": ("n", 0.15, 0.13, 1),
+    "xmshx": ("p", 0.15, 0.13, 1),         # half-unit steering
+    "xmshy": ("p", 0.15, 0.13, 1),
     "xmu": ("p", 1.0, 8.0, 1),             # one 1u/8u finger per unit, 2^k per bit
 }
 CAPS = {
@@ -795,6 +801,9 @@ def nmos_lines():
     for bit in BITS:
         inverters += [Seg(*small, [f"TRIMB{bit}", "VSS"], [f"TRIM{bit}"]),
                       Seg(*small, ["VSS", f"TRIMD{bit}"], [f"TRIMB{bit}"])]
+    # the DAC keeps its own CAL inverters, named DCALB and DCALD here
+    inverters += [Seg(*small, ["DCALB", "VSS"], ["CAL"]),
+                  Seg(*small, ["VSS", "DCALD"], ["DCALB"])]
     return [
         m6,
         m6,
@@ -849,17 +858,21 @@ def dac_lines():
 
     lines.append([cascode(5, 32)])
     lines.append([cascode(4, 16), cascode(3, 8), cascode(2, 4), cascode(1, 2), cascode(0, 1),
-                  Seg(width_of("xmhc"), length_of("xmhc"), ["HALF", "Y"], ["VBDC"])])
+                  Seg(width_of("xmhc"), length_of("xmhc"), ["HALF", "STEERH"], ["VBDC"])])
     switches = []
     for bit in BITS:
         width = width_of("xmsx5" if bit == 5 else "xmsx4" if bit == 4 else "xmsx")
         switches += [Seg(width, 0.13, ["X", f"STEER{bit}"], [f"TRIMB{bit}"]),
                      Seg(width, 0.13, [f"STEER{bit}", "Y"], [f"TRIMD{bit}"])]
+    switches += [Seg(width_of("xmshx"), length_of("xmshx"), ["X", "STEERH"], ["DCALD"]),
+                 Seg(width_of("xmshy"), length_of("xmshy"), ["STEERH", "Y"], ["DCALB"])]
     lines.append(switches)
     inverters = []
     for bit in BITS:
         inverters += [Seg(width_of("xmi_p"), length_of("xmi_p"), [f"TRIMB{bit}", "VDDA"], [f"TRIM{bit}"]),
                       Seg(width_of("xmj_p"), length_of("xmj_p"), ["VDDA", f"TRIMD{bit}"], [f"TRIMB{bit}"])]
+    inverters += [Seg(width_of("xmci"), length_of("xmci"), ["DCALB", "VDDA"], ["CAL"]),
+                  Seg(width_of("xmcj"), length_of("xmcj"), ["VDDA", "DCALD"], ["DCALB"])]
     lines.append(inverters)
     return lines
 
@@ -867,7 +880,7 @@ def dac_lines():
 def draw_core():
     cv = Canvas("core")
     ports = set(PORTS)
-    shared = {"X", "Y", "VBN", "VCX", "VCY", "MIRROR", "OUT1", "Z", "CALB", "CALD"}
+    shared = {"X", "Y", "VBN", "VCX", "VCY", "MIRROR", "OUT1", "Z", "CALB", "CALD", "DCALB", "DCALD"}
     shared |= {f"TRIM{kind}{bit}" for kind in "BD" for bit in BITS}
     outside = ports | shared
     blocks = []
