@@ -491,7 +491,21 @@ def pad_via(cv, level, x, y):
     cv.square(METAL[level + 1], x, y, 0.38)
 
 
-def plan_and_draw(cv, kind, x0, y0, lines, supply, outside):
+def finger_centres(seg, x):
+    end = CNT_ENC + CNT + (0.14 if seg.bone else CNT_GATE)
+    cursor, centres = x + end, []
+    for length in seg.lengths:
+        centres.append(cursor + length / 2)
+        cursor += length + SD
+    return centres
+
+
+def lands(xs, xr):
+    """True where a riser at xr can take a head group straight through its M1 bar."""
+    return min(xs) - 0.01 <= xr <= max(xs) + 0.01 and (len(xs) > 1 or abs(xs[0] - xr) < 0.01)
+
+
+def plan_and_draw(cv, kind, x0, y0, lines, supply, outside, forbidden):
     """Place the lines, choose risers, then draw rows, bars, stubs, ties and risers."""
     widths = [sum(seg.length for seg in line) + SEG_GAP * (len(line) - 1) for line in lines]
     inner = max(widths)
@@ -515,15 +529,6 @@ def plan_and_draw(cv, kind, x0, y0, lines, supply, outside):
         placed.append(segs)
 
     # head x positions per net, from the finger centres
-    def finger_centres(seg, x):
-        bone = seg.bone
-        end = CNT_ENC + CNT + (0.14 if bone else CNT_GATE)
-        cursor, centres = x + end, []
-        for k, length in enumerate(seg.lengths):
-            centres.append(cursor + length / 2)
-            cursor += length + SD
-        return centres
-
     gate_spans, strip_xs = {}, {}
     for index, segs in enumerate(placed):
         for seg, x, gates in segs:
@@ -546,7 +551,8 @@ def plan_and_draw(cv, kind, x0, y0, lines, supply, outside):
     risers = {}
 
     def free(x):
-        return low_x <= x <= high_x and all(abs(x - other) >= RISER for other in risers.values())
+        taken = list(risers.values()) + forbidden
+        return low_x <= x <= high_x and all(abs(x - other) >= RISER for other in taken)
 
     def nearest_free(target):
         for step in range(4000):
@@ -567,8 +573,8 @@ def plan_and_draw(cv, kind, x0, y0, lines, supply, outside):
     return placed, risers, (inner_x0, inner, x1)
 
 
-def build_block(cv, kind, x0, y0, lines, supply, outside):
-    placed, risers, (inner_x0, inner, x1) = plan_and_draw(cv, kind, x0, y0, lines, supply, outside)
+def build_block(cv, kind, x0, y0, lines, supply, outside, forbidden=()):
+    placed, risers, (inner_x0, inner, x1) = plan_and_draw(cv, kind, x0, y0, lines, supply, outside, list(forbidden))
     tie_kind = "n" if kind == "p" else "p"
     spans = {net: [] for net in risers}       # y of every terminal on each riser
     tie_x0, tie_x1 = x0 + TIE_W, x1 - TIE_W
@@ -589,8 +595,12 @@ def build_block(cv, kind, x0, y0, lines, supply, outside):
         def stubbed(side):
             found = []
             for seg, x, gates in segs:
-                for gate, gate_side in zip(gates, seg.sides):
-                    if gate_side == side and gate in risers and gate not in found:
+                groups = {}
+                for centre, gate, gate_side in zip(finger_centres(seg, x), gates, seg.sides):
+                    if gate_side == side and gate in risers:
+                        groups.setdefault(gate, []).append(centre)
+                for gate, xs in groups.items():
+                    if not lands(xs, risers[gate]) and gate not in found:
                         found.append(gate)
             return found
 
@@ -629,12 +639,12 @@ def build_block(cv, kind, x0, y0, lines, supply, outside):
         # gate heads
         for side, stubs in (("b", below), ("t", above)):
             sign = -1 if side == "b" else 1
-            for net in stubs:
+            for net in sorted({gate for row in rows for gate, gate_side in row.heads if gate_side == side and gate in risers}):
                 groups = [(row, row.head(net, side)) for row in rows if (net, side) in row.heads]
                 xr = risers[net]
                 level_y = None
                 for row, (yh, xs) in groups:
-                    if min(xs) - 0.01 <= xr <= max(xs) + 0.01 and (len(xs) > 1 or abs(xs[0] - xr) < 0.01):
+                    if lands(xs, xr):
                         pad_via(cv, 1, xr, yh)
                         cv.square("via2", xr, yh, VN)
                         spans[net].append(yh)
@@ -830,7 +840,7 @@ UNIT_PLAN = [
 ]
 
 
-def dac_lines():
+def dac_array_lines():
     w_unit, l_unit = width_of("xmu"), length_of("xmu")
     w_casc, l_casc = width_of("xmc"), length_of("xmc")
     lines = []
@@ -859,6 +869,10 @@ def dac_lines():
     lines.append([cascode(5, 32)])
     lines.append([cascode(4, 16), cascode(3, 8), cascode(2, 4), cascode(1, 2), cascode(0, 1),
                   Seg(width_of("xmhc"), length_of("xmhc"), ["HALF", "STEERH"], ["VBDC"])])
+    return lines
+
+
+def dac_switch_lines():
     switches = []
     for bit in BITS:
         width = width_of("xmsx5" if bit == 5 else "xmsx4" if bit == 4 else "xmsx")
@@ -866,7 +880,7 @@ def dac_lines():
                      Seg(width, 0.13, [f"STEER{bit}", "Y"], [f"TRIMD{bit}"])]
     switches += [Seg(width_of("xmshx"), length_of("xmshx"), ["X", "STEERH"], ["DCALD"]),
                  Seg(width_of("xmshy"), length_of("xmshy"), ["STEERH", "Y"], ["DCALB"])]
-    lines.append(switches)
+    lines = [switches]
     inverters = []
     for bit in BITS:
         inverters += [Seg(width_of("xmi_p"), length_of("xmi_p"), [f"TRIMB{bit}", "VDDA"], [f"TRIM{bit}"]),
@@ -877,36 +891,67 @@ def dac_lines():
     return lines
 
 
+def mirrored(build, cv, *args):
+    """Draw a block upside down below the channel, so that its risers leave from its upper edge."""
+    scratch = Canvas("scratch")
+    block = build(scratch, *args)
+    for polygon in scratch.cell.polygons:
+        cv.cell.add(polygon.mirror((0, 0), (1, 0)))
+    x0, y0, x1, y1 = block.box
+    return Block((x0, -y1, x1, -y0), block.risers)
+
+
+def clear_of(risers, forbidden):
+    return all(abs(x - other) >= RISER for x in risers.values() for other in forbidden)
+
+
 def draw_core():
     cv = Canvas("core")
-    ports = set(PORTS)
-    shared = {"X", "Y", "VBN", "VCX", "VCY", "MIRROR", "OUT1", "Z", "CALB", "CALD", "DCALB", "DCALD"}
-    shared |= {f"TRIM{kind}{bit}" for kind in "BD" for bit in BITS}
-    outside = ports | shared
-    blocks = []
-    x = 0.0
-    for kind, lines, supply in (("p", dac_lines(), "VDDA"), ("p", stage_one_lines(), "VDDA"),
-                                ("n", sink_lines(), "VSS"), ("p", pmos_lines(), "VDDA"),
-                                ("n", nmos_lines(), "VSS")):
-        block = build_block(cv, kind, x, 0.0, lines, supply, outside)
-        blocks.append(block)
-        x = block.box[2] + BLOCK_GAP + (NW_ENC_N if kind == "p" else 0) + 1.0
+    shared = {"X", "Y", "VBN", "VCX", "VCY", "MIRROR", "OUT1", "Z", "CALB", "CALD", "DCALB", "DCALD", "STEERH"}
+    shared |= {f"{name}{bit}" for name in ("TRIMB", "TRIMD", "STEER") for bit in BITS}
+    outside = set(PORTS) | shared
     caps = [("Z", "OUT", *CAPS["xcc"]), ("VCX", "VSS", *CAPS["xccx"]), ("VCY", "VSS", *CAPS["xccy"])]
-    blocks.append(build_caps(cv, x, 0.0, caps))
+    nets = set()
+    for lines in (dac_array_lines(), dac_switch_lines(), stage_one_lines(), sink_lines(), nmos_lines(), pmos_lines()):
+        nets |= {net for line in lines for seg in line for net in seg.diffusions + seg.gates if net in outside}
+    nets |= {net for cap in caps for net in cap[:2]} | {"VDDA", "VSS"}
+    order = PORTS + sorted(nets - set(PORTS))
+    height = 2 * CHANNEL_GAP + (len(order) - 1) * TRACK
+
+    # ABOVE THE CHANNEL: the DAC array, the input stage and the folding sinks
+    blocks, x = [], 0.0
+    for kind, lines, supply in (("p", dac_array_lines(), "VDDA"), ("p", stage_one_lines(), "VDDA"),
+                                ("n", sink_lines(), "VSS")):
+        block = build_block(cv, kind, x, height, lines, supply, outside)
+        blocks.append(block)
+        x = block.box[2] + BLOCK_GAP + NW_ENC_N
+    above = [xr for block in blocks for xr in block.risers.values()]
+
+    # BELOW IT: DAC switches, pMOS and nMOS of the op-amp, then the capacitors with Cc next to MZ
+    x = 0.0
+    for kind, lines, supply in (("p", dac_switch_lines(), "VDDA"), ("p", pmos_lines(), "VDDA"),
+                                ("n", nmos_lines(), "VSS")):
+        block = mirrored(build_block, cv, kind, x, 0.0, lines, supply, outside, above)
+        blocks.append(block)
+        x = block.box[2] + BLOCK_GAP + NW_ENC_N
+    # the capacitors' risers are fixed to their plates, so the whole group slides clear of the others
+    scratch = Canvas("trial")
+    while not clear_of(build_caps(scratch, x, 0.0, caps).risers, above):
+        x += 0.1
+    blocks.append(mirrored(build_caps, cv, x, 0.0, caps))
 
     # CHANNEL
     taps = {}
     for block in blocks:
         for key, xr in block.risers.items():
-            taps.setdefault(key.split("@")[0], []).append(xr)
+            taps.setdefault(key.split("@")[0], []).append((xr, block.box[1] >= 0))
     left = -2.0
-    order = PORTS + sorted(net for net in taps if net not in PORTS)
     for index, net in enumerate(order):
         assert net in taps, f"{net} reaches no block"
-        y = -CHANNEL_GAP - index * TRACK
-        xs = taps[net]
-        for xr in xs:
-            cv.vwire(3, xr, y, 0.0)
+        y = height - CHANNEL_GAP - index * TRACK
+        xs = [xr for xr, _ in taps[net]]
+        for xr, from_above in taps[net]:
+            cv.vwire(3, xr, y, height if from_above else 0.0)
             cv.square("via3", xr, y, VN)
         if net in PORTS:
             cv.hwire(4, left, max(xs), y)
