@@ -8,7 +8,7 @@ OPEN_LOOP := build/bench/sense_open.spice
 LOCAL_LOOP := build/bench/sense_local.spice
 TRIM_TRANSFER := build/bench/sense_trim.spice
 
-.PHONY: all build layout rules check test signoff gmid clean
+.PHONY: all build layout png rules check test signoff gmid clean
 
 all: build
 	$(SIGNOFF) sim $(CONFIG) full --corner tt --samples 0
@@ -52,8 +52,11 @@ $(DEPS): requirements.txt
 test: build $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-# The core's drawing; its PNG is redrawn by hand with tools/layout_png.py under KLayout's Python.
+# The core's drawing, and the picture of it in doc/, which needs KLayout's Python
 layout: $(GDS)
+
+png: $(GDS)
+	$(PYTHON_EXE) tools/layout_png.py $(GDS) doc/core_layout.png
 
 $(GDS): layout/core.py cells/core.spice cells/opamp.spice cells/trim_dac.spice $(DEPS)
 	$(PYTHON) layout/core.py $@

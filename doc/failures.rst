@@ -143,3 +143,19 @@ folding node. A 0.22 pF cap_cmim on VCX and on VCY brings the estimate near 70 d
 That sample then ran through, and a run of the first 300 us lost the step in none of 80
 seeds at tt (1 of 80 before). Settling at tt went from 8.84 to 8.44 us and the phase
 margin at 100 mV from 72.1 to 71.8 degrees; the DC gain and noise did not move.
+
+Layout
+------
+
+LVS first refused the core's schematic, because the estimated wire loads of core, opamp
+and trim_dac are ideal capacitors. The drawn core carries its own wiring in the extracted
+netlist, so those estimates were removed from the three cells.
+
+The first drawing had 7 pMOS and 4 nMOS more than the schematic. Its end dummies shared a
+drain diffusion with the matched devices (source and drain on X, gate on VDDA), and LVS
+drops only a device whose terminals are all on one net. Every dummy now sits on its own
+island with all four terminals on its supply.
+
+A head whose riser was chosen on its own finger got a zero-length Metal2 stub of
+0.06 um2, below M2.d, because the riser's x was snapped to the grid and the finger's was
+not. Heads now compare within 0.01 um, and every stub end carries a 0.38 um square pad.

@@ -244,24 +244,6 @@ class Canvas:
         reach = VN / 2 + ENDCAP
         self.box(METAL[level], x - width / 2, y0 - reach, x + width / 2, y1 + reach)
 
-    def via(self, level, x, y):
-        """One via from metal level to level + 1, with pads large enough for area and end caps."""
-        if level == 0:
-            self.square("cont", x, y, CNT)
-            self.box("metal1", x - 0.145, y - 0.13, x + 0.145, y + 0.18)
-            return
-        self.square(VIA[level], x, y, V1)
-        if level == 1:
-            self.box("metal1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
-        side = 0.38
-        self.square(METAL[level + 1], x, y, side)
-        if level > 1:
-            self.square(METAL[level], x, y, side)
-
-    def stack(self, x, y, bottom, top):
-        for level in range(bottom, top):
-            self.via(level, x, y)
-
 
 # DEVICES
 
@@ -363,31 +345,8 @@ class Row:
         self.low = self.sd_low - (0.58 if "b" in sides else GAT_EXT)
         self.high = self.sd_high + (0.58 if "t" in sides else GAT_EXT)
 
-    def strips_of(self, net):
-        return [xc for xc, name in zip(self.strips, self.diffusions) if name == net]
-
-    def bar(self, cv, net, y, reach=()):
-        """M2 bar over the row joining every strip of net, with via1 on each."""
-        xs = self.strips_of(net)
-        assert xs, net
-        for xc in xs:
-            cv.square("via1", xc, y, V1)
-        span = list(xs) + list(reach)
-        low, high = min(span), max(span)
-        if high - low < 0.72:
-            middle = (low + high) / 2
-            low, high = min(low, middle - 0.36), max(high, middle + 0.36)
-        cv.hwire(2, low, high, y)
-        return y
-
     def head(self, net, side):
         return self.head_y[(net, side)], self.heads[(net, side)]
-
-    def stretch_head(self, cv, net, side, x):
-        """Carry the M1 bar of a gate net sideways to x, over the row's other fingers' end caps."""
-        yc, xs = self.head(net, side)
-        low, high = min(xs + [x]), max(xs + [x])
-        cv.box("metal1", low - 0.15, yc - 0.11, high + 0.15, yc + 0.11)
 
 
 def tie(cv, kind, x0, y0, x1, y1, metal=(0.0, 0.0), inset=0.0):
@@ -480,10 +439,6 @@ class Block:
         self.risers = risers      # net -> x of the riser that reaches the lower edge
 
 
-def hline(cv, level, x0, x1, y):
-    cv.hwire(level, x0, x1, y)
-
-
 def pad_via(cv, level, x, y):
     """Via from level to level + 1 with square pads on both metals."""
     cv.square(VIA[level], x, y, VN if level > 1 else V1)
@@ -505,8 +460,8 @@ def lands(xs, xr):
     return min(xs) - 0.01 <= xr <= max(xs) + 0.01 and (len(xs) > 1 or abs(xs[0] - xr) < 0.01)
 
 
-def plan_and_draw(cv, kind, x0, y0, lines, supply, outside, forbidden):
-    """Place the lines, choose risers, then draw rows, bars, stubs, ties and risers."""
+def plan_block(x0, lines, supply, outside, forbidden):
+    """Place the segments of every line and choose one riser x for each net that needs one."""
     widths = [sum(seg.length for seg in line) + SEG_GAP * (len(line) - 1) for line in lines]
     inner = max(widths)
     inner_x0 = x0 + TIE_W + PAD
@@ -528,9 +483,9 @@ def plan_and_draw(cv, kind, x0, y0, lines, supply, outside, forbidden):
             x += seg.length + SEG_GAP
         placed.append(segs)
 
-    # head x positions per net, from the finger centres
+    # head and strip positions per net
     gate_spans, strip_xs = {}, {}
-    for index, segs in enumerate(placed):
+    for segs in placed:
         for seg, x, gates in segs:
             for centre, gate, side in zip(finger_centres(seg, x), gates, seg.sides):
                 if not gate.startswith("~"):
@@ -570,11 +525,11 @@ def plan_and_draw(cv, kind, x0, y0, lines, supply, outside, forbidden):
         else:
             xs = strip_xs.get(net, [(low_x + high_x) / 2])
             risers[net] = nearest_free(sum(xs) / len(xs))
-    return placed, risers, (inner_x0, inner, x1)
+    return placed, risers, x1
 
 
 def build_block(cv, kind, x0, y0, lines, supply, outside, forbidden=()):
-    placed, risers, (inner_x0, inner, x1) = plan_and_draw(cv, kind, x0, y0, lines, supply, outside, list(forbidden))
+    placed, risers, x1 = plan_block(x0, lines, supply, outside, list(forbidden))
     tie_kind = "n" if kind == "p" else "p"
     spans = {net: [] for net in risers}       # y of every terminal on each riser
     tie_x0, tie_x1 = x0 + TIE_W, x1 - TIE_W

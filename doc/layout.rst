@@ -1,0 +1,132 @@
+Drawn core
+==========
+
+.. image:: core_layout.png
+
+The core (``cells/core.spice`` with ``cells/opamp.spice`` and ``cells/trim_dac.spice``)
+is drawn by ``layout/core.py``, one gdstk script that draws every device from the kit's
+layers and carries its own SG13G2 spacings. ``make layout`` writes
+``build/gds/core.gds``. Before it draws anything, the script compares its device table
+with the netlists and stops on any difference in kind, width, length or finger count.
+
+Floor plan
+----------
+
+The core is a set of blocks on both sides of a horizontal routing channel. Each block is
+a stack of device lines inside its own tie ring, with a tie strip between every two
+lines. Every net that leaves a block rides an M3 riser to the channel, where each net has
+one M4 track. Ports are labelled on their M4 tracks at the left edge.
+
+Above the channel, from left to right:
+
+- the DAC array: the unit sources and their cascodes,
+- the input stage: the tail and the input pair,
+- the folding sinks with the VBN diode.
+
+Below it:
+
+- the DAC steering switches and gate-drive pMOS,
+- the op-amp's other pMOS (M7, the output mirror, the auxiliary loads, the CAL inverters),
+- the op-amp's other nMOS (M6, cascodes, auxiliary devices, MZ, the plate clamp and every
+  inverter nMOS),
+- the capacitors Cc, Ccx and Ccy (cap_cmim), with Cc next to the end of the nMOS block
+  that holds MZ.
+
+Matching
+--------
+
+- The input pair is common-centroid in two rows (XYYX over YXXY by drain), with a dummy
+  finger at each row end.
+- The folding sinks are interdigitated in quads (XYYX and YXXY) around one XY line, with
+  the VBN diode lines at top and bottom and a dummy at every line end.
+- The output mirror is drawn ABBA (two 1 um fingers for each 2 um device) with dummies.
+- The DAC units are paired fingers that share a drain, in a 4 by 8 common-centroid plan.
+  Bits 5 to 2 have their centroid on the array centre. Bit 1, bit 0 and the half unit
+  cannot, and bit 0 and the half unit sit at line ends because their drains may not
+  share a source diffusion. A spare place holds a dummy pair, and every line ends in a
+  dummy.
+
+Every dummy sits on its own active island with all four terminals on its supply. LVS
+drops only dummies whose terminals are all on one net, so a dummy that shares a drain
+diffusion with a signal net is counted as a device.
+
+Rules that we measure ourselves
+-------------------------------
+
+``tools/layout_rules.py`` (``make rules``, part of ``make check``) measures two of the
+kit's rules on ``build/gds/core.gds`` and fails on any violation, on a missing or
+unreadable GDS and on a cell with nothing to measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Layers
+     - Limit
+   * - LU.b
+     - N+ Activ outside NWell, substrate ties (Activ in pSD with a contact)
+     - every point within 20 um of a tie
+   * - wide space
+     - Metal1
+     - 0.22 um beside a line wider than 0.3 um over a parallel run above 1 um
+   * - wide space
+     - Metal2 to Metal5
+     - 0.24 um beside a line wider than 0.39 um over a parallel run above 1 um
+   * - wide space
+     - Metal1 to Metal5
+     - 0.6 um where width and parallel run both pass 10 um
+   * - wide space
+     - TopMetal2
+     - 5 um beside a line wider than 5 um over a parallel run above 50 um
+
+The wide part of a shape is what remains after an opening by the width, and the space is
+taken between facing edges, with the area between them assumed empty.
+
+Results
+-------
+
+All figures come from ``signoff run signoff/core.toml -j 2`` on the extracted core
+(Magic, capacitance only), fed from the bias block's schematic and loaded by the
+feedback network and 5 pF (bench ``benches/openloop.sp``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC (kit's KLayout deck)
+     - 0 errors
+   * - LVS
+     - match
+   * - Own rule script (``make rules``)
+     - 0 violations
+   * - Area
+     - 61 486 um2 (345.5 by 178.0 um)
+   * - Layout fault ``tests/faults/tie_strip_kind.patch``
+     - caught by DRC
+
+.. list-table:: Open-loop DC gain of the extracted core (core_dc_gain, at least 70 dB)
+   :header-rows: 1
+
+   * - Corner
+     - 10 mV
+     - 50 mV
+     - 100 mV
+   * - tt
+     - 69.1 dB
+     - 96.6 dB
+     - 96.0 dB
+   * - ss_cold
+     - 74.3 dB
+     - 97.2 dB
+     - 96.7 dB
+   * - ff_hot
+     - 55.8 dB
+     - 87.1 dB
+     - 83.4 dB
+
+The row is missed at 10 mV input at tt and ff_hot, where the dense M6 units are in triode
+at OUT = 80 mV (design review C2). The same bench on the schematic
+(``signoff sim signoff/core.toml core_openloop --schematic --corner tt,ss_cold,ff_hot``)
+gave 68.9, 74.0 and 55.7 dB at 10 mV and within 0.3 dB of the extracted figures at 50 and
+100 mV, so the layout does not cause the miss.

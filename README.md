@@ -19,7 +19,7 @@ A two-stage Miller op-amp (pMOS input pair, NMOS common-source second stage) is 
 ## Results
 
 All figures below are from the schematic (every block as transistors of the kit, with
-estimated wire loads; no layout is drawn yet). They come from one `signoff run
+estimated wire loads, before the core was drawn). They come from one `signoff run
 signoff/luzsensetrim.toml` (`make check`) on this machine. "3 corners x 20" means the
 row ran at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C) with 20
 fixed-seed mismatch samples each, and the worst sample is given.
@@ -54,6 +54,16 @@ d_cosim) took 42 s of CPU at tt and 44 to 49 s for sample 1 at each corner, meas
 `/usr/bin/time` on this machine. The whole `signoff run` (62 full runs, 9 loop, 3 openloop,
 3 step, 3 noise and 1 late_bias run) took about 10 minutes on 8 cores.
 
+## Layout
+
+The drawn core (op-amp, nulling transistor, Cc and trim DAC) is written by `layout/core.py`
+with gdstk (`make layout`, `build/gds/core.gds`) and judged in its own configuration,
+`signoff/core.toml`. It is DRC clean in the kit's KLayout deck and matches its schematic in
+LVS. The drawing, the matching and the figures of the extracted core are in
+`doc/layout.rst`. Its open-loop DC gain misses 70 dB at 10 mV input at tt (69.1 dB) and
+ff_hot (55.8 dB), as the schematic does (design review C2). Since the core is drawn, the
+opamp and trim_dac schematics no longer carry estimated wire loads.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -79,13 +89,14 @@ Two commands do all set-up on a fresh machine with the tools listed below:
 | Command | What it does |
 |---|---|
 | `make` | builds the calibration logic for d_cosim and runs the whole circuit (full bench) at the typical corner without mismatch, printing its figures |
-| `make check` | installs the Python packages of `requirements.txt`, builds everything, runs the unit tests (`pytest`), then `signoff run` on `signoff/luzsensetrim.toml` |
+| `make check` | installs the Python packages of `requirements.txt`, builds everything, runs the unit tests (`pytest`), draws the core and measures LU.b and the wide-metal spacings on it (`make rules`), then `signoff run` on `signoff/luzsensetrim.toml` and `signoff/core.toml` |
+| `make png` | redraws `doc/core_layout.png` from the GDS with KLayout's Python (`$PYTHON_EXE`) |
 
 CI runs `.ci/run`, which checks that the tools are present, calls `make check` (which installs the Python packages in `requirements.txt`) and prints `signoff/pending`.
 
 The project needs the `signoff` command, which is this project's sign-off. It runs every bench at the typical, slow-cold and fast-hot corners (with fixed-seed mismatch samples where matching matters) and holds each figure to the specification's limits in `signoff/luzsensetrim.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which CI prints.
 
-Tools used: ngspice 45 with d_cosim, Verilator with g++, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`. `make gmid` redraws the gm/ID tables (it also needs matplotlib).
+Tools used: ngspice 45 with d_cosim, Verilator with g++, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3 with numpy, pytest and gdstk, KLayout (its Python module for `make png`), and `signoff`. `make gmid` redraws the gm/ID tables (it also needs matplotlib).
 
 ## Layout of the repository
 
@@ -96,6 +107,7 @@ Tools used: ngspice 45 with d_cosim, Verilator with g++, the IHP SG13G2 kit in `
 | `benches/` | the sign-off benches (plain ngspice decks), their post-processing, and `block/` benches for each cell |
 | `luzsensetrim/` | the measurements that the benches' post scripts use |
 | `sizing/` | the gm/ID sweep deck and its plot |
-| `tools/` | `open_loop_netlist.py`, which writes the loop benches' copy of `sense_top` with its loop broken, and `supply_ramp.py`, which writes `benches/supply_ramp.spice` |
-| `tests/` | unit tests, with their own decks in `tests/cases/` |
+| `layout/` | `core.py`, the gdstk script that draws the core |
+| `tools/` | `open_loop_netlist.py`, which writes the loop benches' copy of `sense_top` with its loop broken, `supply_ramp.py`, which writes `benches/supply_ramp.spice`, `layout_rules.py`, which measures LU.b and the wide-metal spacings on a GDS, and `layout_png.py`, which draws the layout's picture |
+| `tests/` | unit tests, with their own decks in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design review, design failures and recorded runs |
