@@ -255,7 +255,7 @@ class Row:
         self.kind, self.x, self.y, self.width = kind, x, y, width
         self.diffusions, self.gates = diffusions, gates
         self.top = y + width
-        bone = width < 2 * CNT_ENC + CNT
+        bone = width < 2 * CNT_ENC + CNT - 1e-6
         assert not bone or len(lengths) == 1, "narrow devices are drawn one finger a row"
         end = CNT_ENC + CNT + (0.14 if bone else CNT_GATE)
 
@@ -315,10 +315,9 @@ class Row:
                 last = index
                 while last + 1 < len(gates) and sides[last + 1] == side and gates[last + 1] == gates[index]:
                     last += 1
-                x0, x1 = self.fingers[index][0], self.fingers[last][1]
-                if x1 - x0 < CNT + 2 * CNT_ENC:
-                    middle = (x0 + x1) / 2
-                    x0, x1 = middle - 0.15, middle + 0.15
+                # the head poly must enclose the contact of every short finger, the outer ones too
+                x0 = min(self.fingers[index][0], sum(self.fingers[index]) / 2 - CNT / 2 - CNT_ENC)
+                x1 = max(self.fingers[last][1], sum(self.fingers[last]) / 2 + CNT / 2 + CNT_ENC)
                 cv.box("gatpoly", x0, edge + sign * GAT_EXT, x1, edge + sign * (GAT_EXT + 0.30))
                 for finger in range(index, last + 1):
                     xc = sum(self.fingers[finger]) / 2
@@ -425,7 +424,7 @@ class Seg:
 
     @property
     def bone(self):
-        return self.width < 2 * CNT_ENC + CNT
+        return self.width < 2 * CNT_ENC + CNT - 1e-6
 
     @property
     def length(self):
