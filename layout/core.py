@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,8 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 
 # DEVICES
-# Finger width, length and finger count of every drawn device, as in the netlists.
+# Kind, total width, length and finger count of every drawn device, as in the netlists. For units
+# repeated as single devices (REPEATED) it is the unit's width and the number of units.
 # check_netlists() compares this table with cells/*.spice before anything is drawn.
 DEVICES = {
     # opamp
@@ -66,47 +66,31 @@ CAPS = {
 PORTS = ["VDDA", "VSS", "INP", "INN", "OUT", "VBP", "VBPC", "VBD", "VBDC", "VGZ", "VZR", "CAL",
          "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 BITS = [5, 4, 3, 2, 1, 0]
+REPEATED = ("xm6", "xmz")
 
 # SG13G2 RULES (um)
 GRID = 0.005
-ACT_S = 0.21                  # Act.b
 GAT_EXT = 0.18                # Gat.c
-GAT_S = 0.18                  # Gat.b
 CNT = 0.16                    # Cnt.a
 CNT_S = 0.18                  # Cnt.b
 CNT_ENC = 0.07                # Cnt.c, Cnt.d
 CNT_GATE = 0.11               # Cnt.f
-CNT_POLY_ACT = 0.14           # Cnt.e
 PSD_ENC = 0.30                # pSD.i, covers pSD.c
 PSD_TAP_ENC = 0.03            # pSD.c1
-PSD_NGATE = 0.30              # pSD.j
-NW_ENC_P = 0.31               # NW.c
 NW_ENC_N = 0.24               # NW.e
-NW_S_N = 0.31                 # NW.d
-NW_S_PTAP = 0.24              # NW.f
-M1_W = 0.16                   # M1.a
-M1_S = 0.18                   # M1.b
-M1_AREA = 0.09                # M1.d
 ENDCAP = 0.05                 # M1.c1, V1.c1, Mn.c1
 V1 = 0.19                     # V1.a
-V1_S = 0.22                   # V1.b
-MN_W = 0.20                   # Mn.a
-MN_S = 0.21                   # Mn.b
-MN_AREA = 0.144               # Mn.d
 VN = 0.19                     # Vn.a
 MIM_M5_ENC = 0.60             # MIM.c
 MIM_VIA_ENC = 0.36            # MIM.d
 VMIM = 0.42                   # as TV1.a
 VMIM_S = 0.84                 # the kit's cmim via pitch less one via
 TV1 = 0.42                    # TV1.a
-TV1_M5_ENC = 0.10             # TV1.c
 TV1_TM1_ENC = 0.42            # TV1.d
 TM1_W = 1.64                  # TM1.a
-LATCHUP = 20.0                # LU.a, LU.b
 
 # own pitches, a little above the rules
 SD = CNT_GATE + CNT + CNT_GATE          # contacted diffusion between two gates
-SD_END = CNT_ENC + CNT + CNT_GATE       # contacted diffusion at a row end
 TRACK = 0.60                            # pitch of M2 bars over a row and of channel tracks
 RISER = 0.60                            # least pitch of M3 risers
 WIRE = 0.20
@@ -191,12 +175,12 @@ def check_netlists():
             if entry is None:
                 problems.append(f"{name}: not in the table")
                 continue
-            if entry != (kind, round(total, 4), number(params["l"]), fingers) and key not in ("xm6", "xmz"):
+            if entry != (kind, round(total, 4), number(params["l"]), fingers) and key not in REPEATED:
                 problems.append(f"{name}: netlist {kind} {total} {params['l']} ng={fingers}, table {entry}")
-            if key in ("xm6", "xmz") and entry[:3] != (kind, round(total, 4), number(params["l"])):
+            if key in REPEATED and entry[:3] != (kind, round(total, 4), number(params["l"])):
                 problems.append(f"{name}: netlist {kind} {total} {params['l']}, table {entry}")
             found[key] = found.get(key, 0) + 1
-    for key in ("xm6", "xmz"):
+    for key in REPEATED:
         if found.get(key) != DEVICES[key][3]:
             problems.append(f"{key}: {found.get(key)} devices in the netlist, {DEVICES[key][3]} in the table")
     missing = (set(DEVICES) | set(CAPS)) - set(found)
@@ -705,7 +689,7 @@ def build_caps(cv, x0, y0, caps):
 
 def width_of(name):
     kind, width, length, count = DEVICES[name]
-    return width if name in ("xm6", "xmz") else width / count
+    return width if name in REPEATED else width / count
 
 
 def length_of(name):
