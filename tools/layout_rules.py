@@ -14,15 +14,15 @@ CONT = (6, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal2": (134, 0)}
 
-# RULES (um): space, wider than, parallel run above
-LATCHUP = 20.0
+# RULES (um): kit rule, space, wider than, parallel run above
+LATCHUP = 20.0                # LU.b
 WIDE = {
-    "Metal1": [(0.22, 0.30, 1.0), (0.60, 10.0, 10.0)],
-    "Metal2": [(0.24, 0.39, 1.0), (0.60, 10.0, 10.0)],
-    "Metal3": [(0.24, 0.39, 1.0), (0.60, 10.0, 10.0)],
-    "Metal4": [(0.24, 0.39, 1.0), (0.60, 10.0, 10.0)],
-    "Metal5": [(0.24, 0.39, 1.0), (0.60, 10.0, 10.0)],
-    "TopMetal2": [(5.0, 5.0, 50.0)],
+    "Metal1": [("M1.e", 0.22, 0.30, 1.0), ("M1.f", 0.60, 10.0, 10.0)],
+    "Metal2": [("M2.e", 0.24, 0.39, 1.0), ("M2.f", 0.60, 10.0, 10.0)],
+    "Metal3": [("M3.e", 0.24, 0.39, 1.0), ("M3.f", 0.60, 10.0, 10.0)],
+    "Metal4": [("M4.e", 0.24, 0.39, 1.0), ("M4.f", 0.60, 10.0, 10.0)],
+    "Metal5": [("M5.e", 0.24, 0.39, 1.0), ("M5.f", 0.60, 10.0, 10.0)],
+    "TopMetal2": [("TM2.bR", 5.0, 5.0, 50.0)],
 }
 EPS = 1e-4
 
@@ -143,7 +143,7 @@ def wide_spacing(shapes):
             facing.setdefault((axis, sign), []).append((position, low, high))
         for key in facing:
             facing[key].sort()
-        for space, width, run in WIDE[name]:
+        for rule, space, width, run in WIDE[name]:
             wide = wide_part(metal, width)
             for edge in edges_of(wide):
                 for axis, position, low, high, sign in on_boundary(edge, boundary):
@@ -161,7 +161,7 @@ def wide_spacing(shapes):
                             where = ((position + other) / 2, middle) if axis == "x" else (middle, (position + other) / 2)
                             problems.append((f"{name} wide space", (round(float(where[0]), 3), round(float(where[1]), 3)),
                                              f"{gap:.3f} um beside a line wider than {width:g} um over {overlap:.3f} um,"
-                                             f" needs {space:g} um"))
+                                             f" needs {space:g} um ({rule})"))
     return problems
 
 
