@@ -9,9 +9,6 @@ luzsensetrim regulated-cascode loops, loop gain by Tian's double injection at ea
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-ibias 0 ibias 250n
-rbias ibias 0 100meg
-cbias ibias 0 2p
 vcal cal 0 {cal*vddd}
 
 * SHUNT
@@ -21,13 +18,20 @@ vshunt snsp_src 0 {vin}
 rsnsp snsp_src snsp 10
 
 * X SIDE, trim at mid-scale
-xdutx vdda 0 snsp 0 ibias outx detx cal cal vddd 0 0 0 0 0 drivex gatex sense_local_x
+* Each copy has its own bench current. With one shared source both ran at half bias.
+ibiasx 0 ibiasx 250n
+rbiasx ibiasx 0 100meg
+cbiasx ibiasx 0 2p
+xdutx vdda 0 snsp 0 ibiasx outx detx cal cal vddd 0 0 0 0 0 drivex gatex sense_local_x
 cloadx outx 0 5p
 vinjectx gatex drivex dc 0 ac 1
 iinjectx 0 gatex dc 0 ac 0
 
 * Y SIDE
-xduty vdda 0 snsp 0 ibias outy dety cal cal vddd 0 0 0 0 0 drivey gatey sense_local_y
+ibiasy 0 ibiasy 250n
+rbiasy ibiasy 0 100meg
+cbiasy ibiasy 0 2p
+xduty vdda 0 snsp 0 ibiasy outy dety cal cal vddd 0 0 0 0 0 drivey gatey sense_local_y
 cloady outy 0 5p
 vinjecty gatey drivey dc 0 ac 1
 iinjecty 0 gatey dc 0 ac 0

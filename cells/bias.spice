@@ -1,4 +1,4 @@
-.subckt bias VDDA VSS IBIAS CAL VBP VBPC VBD VBDC VGZ VZR
+.subckt bias VDDA VSS IBIAS CAL VBP VBPC VBD VBDC VGZ VZR GZSTACK
 
 * Every branch is forced by IBIAS and none is self-biased, so there is no zero-current state
 * and no start-up path.
@@ -47,37 +47,35 @@ XMPET dcas VBDC VDDA VDDA sg13_lv_pmos w=2u l=20u         ; length sets the DAC 
 XMPED VBDC VBDC dcas VDDA sg13_lv_pmos w=62u l=2u ng=62   ; 62 DAC cascodes at 1 nA a finger
 
 * REPLICA STACK
-XMPR  gzstack VBP VDDA VDDA sg13_lv_pmos w=4u l=10u       ; 100 nA, one long device, no room for a cascode
-XMR   gzstack gzstack VZR VSS sg13_lv_nmos w=1u l=1u      ; MRU, the unit of MZ
-XM6R  VZR VZR VSS VSS sg13_lv_nmos w=0.4u l=8u            ; copy of M6U, at the lowest M6 density
+XMPR  GZSTACK VBP VDDA VDDA sg13_lv_pmos w=16u l=10u ng=4 ; 400 nA, long fingers, no room for a cascode
 
 * CAL GATING
 * The stack keeps its current while CAL is high, so VZR never moves. A transmission gate
 * separates VGZ from the stack top and a stacked pull-down takes VGZ to VSS. The switches are
-* near minimum size because their charge lands on VGZ and gzstack at each CAL edge.
+* near minimum size because their charge lands on VGZ and GZSTACK at each CAL edge.
 XMCN1 calb CAL VSS VSS sg13_lv_nmos w=0.15u l=2u          ; long channel for leakage at ff_hot
 XMCP1 calb CAL VDDA VDDA sg13_lv_pmos w=0.3u l=2u           ; twice the nMOS width for a mid-rail trip
 XMCN2 cald calb VSS VSS sg13_lv_nmos w=0.15u l=2u          ; as the first inverter
 XMCP2 cald calb VDDA VDDA sg13_lv_pmos w=0.3u l=2u         ; as the first inverter
-XMPZ  VGZ cald gzstack gzstack sg13_lv_pmos w=0.3u l=0.5u ; pass, well on its source to drop body effect
-XMNP  VGZ calb gzstack VSS sg13_lv_nmos w=0.15u l=0.5u    ; pass, carries VGZ at ff_hot where the pMOS is weak
+XMPZ  VGZ cald GZSTACK GZSTACK sg13_lv_pmos w=0.3u l=0.5u ; pass, well on its source to drop body effect
+XMNP  VGZ calb GZSTACK VSS sg13_lv_nmos w=0.15u l=0.5u    ; pass, carries VGZ at ff_hot where the pMOS is weak
 XMNZ1 VGZ cald zmid VSS sg13_lv_nmos w=0.15u l=1u         ; pull-down, stacked for leakage
 XMNZ2 zmid cald VSS VSS sg13_lv_nmos w=0.15u l=1u          ; as MNZ1
 
 * RESERVOIRS
-XCGZ  gzstack VSS cap_cmim w=12u l=12u                    ; supplies the charge of VGZ when CAL falls
+XCGZ  GZSTACK VSS cap_cmim w=12u l=12u                    ; supplies the charge of VGZ when CAL falls
 XCZR  VZR VSS cap_cmim w=16u l=16u                        ; stiffens VZR against the plate switch
 
 * CALIBRATION BUFFER OF VZR
-* While CAL is high the plate of Cc is held at VZR, so each swing of OUT pushes Cc dOUT/dt, about
-* 0.5 uA, into VZR one way or the other. With only the 100 nA feed and M6R, VZR fell from 0.30 V
-* to -0.17 V at tt, and with a 500 nA source alone it rose to 1.54 V at ss_cold, where M6R is too
-* weak to sink the kick. During calibration a 1 uA source and a diode of ten M6R units join VZR.
-* At one VGS the ten units carry ten times M6R's 100 nA, so VZR keeps its replica level, and the
-* node is eleven times stiffer both ways.
-XMPRB vzrboost VBP VDDA VDDA sg13_lv_pmos w=16u l=4u ng=4 ; four units of the VBP reference, 1 uA
-XMPRS VZR calb vzrboost VDDA sg13_lv_pmos w=1u l=1u       ; on while CAL is high; 1u long for its off leak at ff_hot
-XMDW  vzrdiode VZR VSS VSS sg13_lv_nmos w=4u l=8u ng=10   ; ten M6U units, gate on VZR
+* While CAL is high the plate of Cc is held at VZR, so each swing of OUT pushes Cc dOUT/dt into VZR
+* one way or the other. With the short M6 units OUT falls at 5 to 8 V/us during a decision, and a
+* fixed 1 uA source let VZR fall below VSS. During calibration a follower of ten MR units with its
+* gate on GZSTACK and a diode of ten M6U units join VZR. At rest both carry 10 to 20 times the current
+* of a replica unit, so VZR keeps its replica level, and a kick either way turns one of them on
+* exponentially.
+XMPRS vzrboost calb VDDA VDDA sg13_lv_pmos w=1u l=1u     ; on while CAL is high; 1u long for its off leak at ff_hot
+XMRB  vzrboost GZSTACK VZR VSS sg13_lv_nmos w=10u l=1u ng=10 ; ten MR units as a follower, 1.6 to 2.0 uA at rest
+XMDW  vzrdiode VZR VSS VSS sg13_lv_nmos w=3u l=0.13u ng=10 ; ten M6U units, gate on VZR
 XMDS  VZR cald vzrdiode VSS sg13_lv_nmos w=1u l=0.5u      ; closes the diode while CAL is high
 
 * WIRE LOADS

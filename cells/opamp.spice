@@ -1,4 +1,4 @@
-.subckt opamp VDDA VSS INP INN OUT X Y VBP VBPC VGZ VZR CAL
+.subckt opamp VDDA VSS INP INN OUT X Y VBP VBPC VGZ VZR GZSTACK CAL
 
 * TAIL
 xmtail TAIL VBP VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2     $ 0.5 uA, 4u fingers as in the VBP reference
@@ -45,39 +45,56 @@ xmmirx MIRROR MIRROR VDDA VDDA sg13_lv_pmos w=2u l=6u     $ 12 um2, moderate inv
 xmmiry OUT1 MIRROR VDDA VDDA sg13_lv_pmos w=2u l=6u       $ twin of xmmirx, VSD of 0.68 V or more
 
 * SECOND STAGE
-* M6U is dense so that OUT1 stays at 0.21 V or more at ff_hot, which the stack below it needs.
-* The price is triode operation at OUT = 80 mV, where the loop gain is 37 dB or more.
-xm6_1 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u           $ M6U, repeated so the replica M6R matches
-xm6_2 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
-xm6_3 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
-xm6_4 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
-xm6_5 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
-xm6_6 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
-xm6_7 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
-xm6_8 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
-xm6_9 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
-xm6_10 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
-xm6_11 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
-xm6_12 OUT OUT1 VSS VSS sg13_lv_nmos w=0.4u l=8u
+* M6U is a minimum-length unit in weak inversion, 45 to 70 nA/sq at 1.25 to 2 uA. The reverse
+* short-channel effect puts its VGS 0.19 to 0.23 V above that of a 1 um unit of the same aspect
+* ratio, so OUT1 stays at 0.23 V or more at ff_hot for the Y-side cascode. At OUT = 80 mV
+* (2.5 U_T at 105 C) no unit is fully saturated, and M6U keeps a gm/gds of 3.8 there.
+xm6_1 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u        $ M6U, repeated so the replica M6R matches
+xm6_2 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm6_3 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm6_4 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm6_5 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm6_6 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm6_7 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm6_8 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm6_9 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm6_10 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm6_11 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm6_12 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * No cascode on M7, because OUT reaches 0.80 V at VDDA = 1.08 V.
 xm7 OUT VBP VDDA VDDA sg13_lv_pmos w=32u l=4u ng=8        $ 2 uA, 4u fingers as in the VBP reference
 
 * COMPENSATION
-* With the dense M6U the replica gives R_Z gm2 = k of 3.0 to 5.1 at 100 mV input with two MRU, so MZ
-* has two units and not five (five gave k of 1.3 at ff_hot).
+* Two MRU give R_Z gm2 = k of 3.1 to 6.8 at 100 mV input, where k is least.
 xcc Z OUT cap_cmim w=26u l=26u                            $ 1.0 pF, bottom plate on the driven node
 xmz_1 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u               $ MRU, repeated so R_Z tracks the replica MR
 xmz_2 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u
 
+* REPLICA
+* Placed beside M6 and MZ so that R_Z tracks gm2 across the die. The bias block feeds GZSTACK
+* with 400 nA, which puts each M6R unit at M6's lowest density (1.25 uA over 12 units).
+xmr_1 GZSTACK GZSTACK VZR VSS sg13_lv_nmos w=1u l=1u      $ MRU at 100 nA
+xmr_2 GZSTACK GZSTACK VZR VSS sg13_lv_nmos w=1u l=1u
+xmr_3 GZSTACK GZSTACK VZR VSS sg13_lv_nmos w=1u l=1u
+xmr_4 GZSTACK GZSTACK VZR VSS sg13_lv_nmos w=1u l=1u
+xm6r_1 VZR VZR VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ M6U at 100 nA
+xm6r_2 VZR VZR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm6r_3 VZR VZR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm6r_4 VZR VZR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
 * PLATE CLAMP
-* Two minimum nMOS in series. An off clamp leaks from Z to VZR, and that current lands on OUT1 as an
-* input error that changes with OUT. The w=0.3u l=1u clamp leaked 5.6 nA at ff_hot, this one 0.23 nA.
+* Two minimum nMOS in series and two pMOS beside them. VZR sits at 0.51 V at ss_cold, where the nMOS
+* pair alone let Z follow OUT to 1.53 V. After calibration the open clamp leaks into Z, which MZ
+* passes to OUT1 as an input error that calibration never sees. Z stays within 70 mV of VZR, and
+* the leak is mostly the pMOS drain junctions, 13 pA or 2 uV at ff_hot (clamp_leak bench).
 xmcalp1 CALB CAL VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
 xmcaln1 CALB CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmcalp2 CALD CALB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
 xmcaln2 CALD CALB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmclamp1 Z CALD CLAMP VSS sg13_lv_nmos w=0.15u l=0.13u
+xmclamp1 Z CALD CLAMP VSS sg13_lv_nmos w=0.15u l=0.13u      $ minimum, short for its high threshold when off
 xmclamp2 CLAMP CALD VZR VSS sg13_lv_nmos w=0.15u l=0.13u
+xmclampp1 Z CALB CLAMPP VDDA sg13_lv_pmos w=0.3u l=0.13u     $ twice the nMOS width for the hole mobility
+xmclampp2 CLAMPP CALB VZR VDDA sg13_lv_pmos w=0.3u l=0.13u
 
 * WIRE LOADS
 xcw_x X VSS cparasitic c=15f

@@ -1,6 +1,6 @@
 .subckt sense_top VDDA VSS SNSP SNSN IBIAS OUT DET CAL DET_EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-xbias VDDA VSS IBIAS CAL VBP VBPC VBD VBDC VGZ VZR bias
-xcore VDDA VSS INP INN OUT VBP VBPC VBD VBDC VGZ VZR CAL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 core
+xbias VDDA VSS IBIAS CAL VBP VBPC VBD VBDC VGZ VZR GZSTACK bias
+xcore VDDA VSS INP INN OUT VBP VBPC VBD VBDC VGZ VZR GZSTACK CAL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 core
 xfeedback OUT TAP SNSN VSS feedback
 xswitch VDDA VSS SNSP SNSN TAP INP INN CAL cal_switch
 xdetector VDDA VSS OUT DET DET_EN detector

@@ -1,14 +1,7 @@
 Bias block operating point, start-up and DAC unit load
 
-* CORNER
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
+.include cells/bias.spice
 .option method=gear reltol=1e-4 noinit
-
-.include ../../cells/bias.spice
 
 * SUPPLIES
 * The operating points use the DC values. The start-up transient ramps both supplies in 10 us.
@@ -21,7 +14,19 @@ ibias 0 ibias 250n
 rbias ibias 0 100meg
 cbias ibias 0 2p
 
-xbias vdda 0 ibias cal vbp vbpc vbd vbdc vgz vzr bias
+xbias vdda 0 ibias cal vbp vbpc vbd vbdc vgz vzr gzstack bias
+
+* REPLICA STACK
+* The core holds the replica that the feed and the CAL gating serve: four MR units over four
+* M6R units, as in the op-amp.
+xmr1 gzstack gzstack vzr 0 sg13_lv_nmos w=1u l=1u
+xmr2 gzstack gzstack vzr 0 sg13_lv_nmos w=1u l=1u
+xmr3 gzstack gzstack vzr 0 sg13_lv_nmos w=1u l=1u
+xmr4 gzstack gzstack vzr 0 sg13_lv_nmos w=1u l=1u
+xm6r1 vzr vzr 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xm6r2 vzr vzr 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xm6r3 vzr vzr 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xm6r4 vzr vzr 0 0 sg13_lv_nmos w=0.3u l=0.13u
 
 * VBP AND VBPC LOAD
 xpload psource vbp vdd_load vdd_load sg13_lv_pmos w=4u l=4u
@@ -170,14 +175,11 @@ xdu64 dsrc64 vbd_array vdd_load vdd_load sg13_lv_pmos w=1u l=8u
 xdc64 dacdrain vbdc_array dsrc64 vdd_load sg13_lv_pmos w=1u l=2u
 
 * NULLING RESISTOR
-* Five MRU units with the source held at the replica Y level and the drain 10 mV above it.
+* The two MRU units of MZ with the source held at the replica level and the drain 10 mV above it.
 ezsource zsource 0 vzr 0 1
 vzdrain zdrain zsource 0.01
 xz1 zdrain vgz zsource 0 sg13_lv_nmos w=1u l=1u
 xz2 zdrain vgz zsource 0 sg13_lv_nmos w=1u l=1u
-xz3 zdrain vgz zsource 0 sg13_lv_nmos w=1u l=1u
-xz4 zdrain vgz zsource 0 sg13_lv_nmos w=1u l=1u
-xz5 zdrain vgz zsource 0 sg13_lv_nmos w=1u l=1u
 
 .control
 set num_threads=1
@@ -196,7 +198,7 @@ let i_vbdc_gate_leak = i(vbdc_meter)
 let vgz_minus_vzr = v(vgz) - v(vzr)
 let i_vdda = -i(vdda)
 let i_replica = @n.xbias.xmpr.nsg13_lv_pmos[ids]
-let vsd_replica_feed = v(vdda) - v(xbias.gzstack)
+let vsd_replica_feed = v(vdda) - v(gzstack)
 let r_z = 0.01 / (-i(vzdrain))
 let v_ibias = v(ibias)
 print i_vbp_load vsd_vbp_load i_vbd_load i_vbd_load_channel vsd_vbd_load
