@@ -30,7 +30,9 @@ DEVICES = {
     "xmcasy": ("n", 4.0, 2.0, 1),
     "xmmirx": ("p", 2.0, 6.0, 1),
     "xmmiry": ("p", 2.0, 6.0, 1),
-    "xm6": ("n", 0.4, 8.0, 12),            # twelve single devices xm6_1 to xm6_12
+    "xm6": ("n", 0.3, 0.13, 12),           # twelve single devices xm6_1 to xm6_12
+    "xm6r": ("n", 0.3, 0.13, 4),           # replica of M6U, four single devices
+    "xmr": ("n", 1.0, 1.0, 4),             # replica of MRU, four single devices
     "xm7": ("p", 32.0, 4.0, 8),
     "xmz": ("n", 1.0, 1.0, 2),             # two single devices xmz_1 and xmz_2
     "xmcalp1": ("p", 0.3, 0.5, 1),
@@ -39,6 +41,8 @@ DEVICES = {
     "xmcaln2": ("n", 0.15, 0.13, 1),
     "xmclamp1": ("n", 0.15, 0.13, 1),
     "xmclamp2": ("n", 0.15, 0.13, 1),
+    "xmclampp1": ("p", 0.3, 0.13, 1),
+    "xmclampp2": ("p", 0.3, 0.13, 1),
     # trim_dac
     "xmi_p": ("p", 0.3, 0.5, 1),           # gate drive, bits 0 to 5
     "xmi_n": ("n", 0.15, 0.13, 1),
@@ -63,10 +67,10 @@ CAPS = {
     "xccy": (12.0, 12.0),
     "xcc": (26.0, 26.0),
 }
-PORTS = ["VDDA", "VSS", "INP", "INN", "OUT", "VBP", "VBPC", "VBD", "VBDC", "VGZ", "VZR", "CAL",
+PORTS = ["VDDA", "VSS", "INP", "INN", "OUT", "VBP", "VBPC", "VBD", "VBDC", "VGZ", "VZR", "GZSTACK", "CAL",
          "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 BITS = [5, 4, 3, 2, 1, 0]
-REPEATED = ("xm6", "xmz")
+REPEATED = ("xm6", "xm6r", "xmz", "xmr")
 
 # SG13G2 RULES (um)
 GRID = 0.005
@@ -136,6 +140,10 @@ def number(text):
 def table_name(name):
     if re.fullmatch(r"xm6_\d+", name):
         return "xm6"
+    if re.fullmatch(r"xm6r_\d+", name):
+        return "xm6r"
+    if re.fullmatch(r"xmr_\d+", name):
+        return "xmr"
     if re.fullmatch(r"xmz_\d", name):
         return "xmz"
     if re.fullmatch(r"xm[ij][0-5][pn]", name):
@@ -737,14 +745,32 @@ def pmos_lines():
         [Seg(width_of("xmauxsx"), length_of("xmauxsx"), ["VCX", "VDDA", "VCY"], ["VBP", "VBP"]),
          Seg(width_of("xmbias"), length_of("xmbias"), ["VBN", "VDDA"], ["VBP"])],
         [Seg(width_of("xmcalp1"), length_of("xmcalp1"), ["CALB", "VDDA"], ["CAL"]),
-         Seg(width_of("xmcalp2"), length_of("xmcalp2"), ["VDDA", "CALD"], ["CALB"])],
+         Seg(width_of("xmcalp2"), length_of("xmcalp2"), ["VDDA", "CALD"], ["CALB"]),
+         Seg(width_of("xmclampp1"), length_of("xmclampp1"), ["Z", "CLAMPP"], ["CALB"]),
+         Seg(width_of("xmclampp2"), length_of("xmclampp2"), ["CLAMPP", "VZR"], ["CALB"])],
     ]
+
+
+def pair_island(width, length, drain, gate, source="VSS"):
+    """Two fingers that share a drain, the island that every M6, M6R, MZ and MR unit pair uses."""
+    return Seg(width, length, [source, drain, source], [gate, gate])
 
 
 def nmos_lines():
     w6, l6 = width_of("xm6"), length_of("xm6")
-    m6 = guarded(Seg(w6, l6, ["OUT", "VSS"] * 3 + ["OUT"], ["OUT1"] * 6), "VSS")
+    wz, lz = width_of("xmz"), length_of("xmz")
     small = width_of("xmcaln1"), length_of("xmcaln1")
+
+    # M6R pairs sit among the M6 pairs on islands of one shape, with centroids on the line's axis
+    second_stage = [Seg(w6, l6, ["VSS"] * 3, ["-", "-"])]
+    for unit in "MMRMMRMM":
+        second_stage.append(pair_island(w6, l6, "OUT", "OUT1") if unit == "M" else pair_island(w6, l6, "VZR", "VZR"))
+    second_stage.append(Seg(w6, l6, ["VSS"] * 3, ["-", "-"]))
+
+    # MZ between the two MR pairs, at the end of the block that faces Cc
+    nulling = [pair_island(wz, lz, "GZSTACK", "GZSTACK", "VZR"), Seg(wz, lz, ["Z", "OUT1", "Z"], ["VGZ", "VGZ"]),
+               pair_island(wz, lz, "GZSTACK", "GZSTACK", "VZR")]
+
     inverters = []
     for bit in BITS:
         inverters += [Seg(*small, [f"TRIMB{bit}", "VSS"], [f"TRIM{bit}"]),
@@ -753,8 +779,7 @@ def nmos_lines():
     inverters += [Seg(*small, ["DCALB", "VSS"], ["CAL"]),
                   Seg(*small, ["VSS", "DCALD"], ["DCALB"])]
     return [
-        m6,
-        m6,
+        second_stage,
         [Seg(width_of("xmauxx"), length_of("xmauxx"), ["VCX", "VSS"], ["X"]),
          Seg(width_of("xmcasx"), length_of("xmcasx"), ["MIRROR", "X"], ["VCX"]),
          Seg(width_of("xmcasy"), length_of("xmcasy"), ["Y", "OUT1"], ["VCY"]),
@@ -762,8 +787,7 @@ def nmos_lines():
         [Seg(*small, ["CALB", "VSS"], ["CAL"]),
          Seg(*small, ["VSS", "CALD"], ["CALB"]),
          Seg(*small, ["VZR", "CLAMP"], ["CALD"]),
-         Seg(*small, ["CLAMP", "Z"], ["CALD"]),
-         Seg(width_of("xmz"), length_of("xmz"), ["Z", "OUT1", "Z"], ["VGZ", "VGZ"])],
+         Seg(*small, ["CLAMP", "Z"], ["CALD"])] + nulling,
         inverters,
     ]
 
