@@ -159,3 +159,10 @@ island with all four terminals on its supply.
 A head whose riser was chosen on its own finger got a zero-length Metal2 stub of
 0.06 um2, below M2.d, because the riser's x was snapped to the grid and the finger's was
 not. Heads now compare within 0.01 um, and every stub end carries a 0.38 um square pad.
+
+A 0.3 um finger was taken for a narrow device with contact pads, because 2 x 0.07 + 0.16 in
+floating point lies above 0.3, and rows of two such fingers stopped the script. The
+comparison now has a tolerance. The M6 units then showed that on a minimum-length finger
+the 0.16 um gate contact is wider than the finger. The head poly of a run ended at the
+outer finger's edge and left 15 nm of contact outside poly (Cnt.g, 16 places). The head
+poly now encloses the contact of every finger.

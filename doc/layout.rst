@@ -26,9 +26,10 @@ Above the channel, from left to right:
 Below it:
 
 - the DAC steering switches and gate-drive pMOS,
-- the op-amp's other pMOS (M7, the output mirror, the auxiliary loads, the CAL inverters),
-- the op-amp's other nMOS (M6, cascodes, auxiliary devices, MZ, the plate clamp and every
-  inverter nMOS),
+- the op-amp's other pMOS (M7, the output mirror, the auxiliary loads, the CAL inverters and
+  the pMOS plate clamp),
+- the op-amp's other nMOS (M6 with its replica M6R, cascodes, auxiliary devices, MZ with its
+  replica MR, the nMOS plate clamp and every inverter nMOS),
 - the capacitors Cc, Ccx and Ccy (cap_cmim), with Cc next to the end of the nMOS block
   that holds MZ.
 
@@ -39,6 +40,11 @@ Matching
   finger at each row end.
 - The folding sinks are interdigitated in quads (XYYX and YXXY) around one XY line, with
   the VBN diode lines at top and bottom and a dummy at every line end.
+- M6 and M6R are drawn as pairs of minimum-length fingers that share a drain, each pair on an
+  island of the same shape, in the order M M R M M R M M with a dummy island at each end. The
+  same island shape gives every unit the same diffusion length and stress.
+- MZ sits between two MR pairs of the same island shape, at the end of the nMOS block that
+  faces Cc.
 - The output mirror is drawn ABBA (two 1 um fingers for each 2 um device) with dummies.
 - The DAC units are paired fingers that share a drain, in a 4 by 8 common-centroid plan.
   Bits 5 to 2 have their centroid on the array centre. Bit 1, bit 0 and the half unit
@@ -101,9 +107,32 @@ feedback network and 5 pF (bench ``benches/openloop.sp``).
    * - Own rule script (``make rules``)
      - 0 violations
    * - Area
-     - 61 486 um2 (345.5 by 178.0 um)
+     - 59 669 um2 (345.5 by 172.7 um)
+   * - Wiring capacitance (pex)
+     - 1.92 pF in all
    * - Layout fault ``tests/faults/tie_strip_kind.patch``
      - caught by DRC
+
+The wiring on the nodes that set the poles is larger than the schematic's old estimates:
+
+.. list-table:: Extracted wiring capacitance (``signoff extract signoff/core.toml core``)
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Former estimate
+   * - X, Y
+     - 105 fF each
+     - 45 fF
+   * - OUT1
+     - 36 fF
+     - 15 fF
+   * - OUT
+     - 72 fF
+     - 60 fF
+   * - Z
+     - 31 fF
+     - 10 fF
 
 .. list-table:: Open-loop DC gain of the extracted core (core_dc_gain, at least 70 dB)
    :header-rows: 1
@@ -113,20 +142,18 @@ feedback network and 5 pF (bench ``benches/openloop.sp``).
      - 50 mV
      - 100 mV
    * - tt
-     - 69.1 dB
-     - 96.6 dB
-     - 96.0 dB
+     - 86.1 dB
+     - 94.6 dB
+     - 97.1 dB
    * - ss_cold
-     - 74.3 dB
-     - 97.2 dB
-     - 96.7 dB
+     - 86.8 dB
+     - 93.4 dB
+     - 96.1 dB
    * - ff_hot
-     - 55.8 dB
-     - 87.1 dB
-     - 83.4 dB
+     - 79.9 dB
+     - 89.2 dB
+     - 88.3 dB
 
-The row is missed at 10 mV input at tt and ff_hot, where the dense M6 units are in triode
-at OUT = 80 mV (design review C2). The same bench on the schematic
+The same bench on the schematic
 (``signoff sim signoff/core.toml core_openloop --schematic --corner tt,ss_cold,ff_hot``)
-gave 68.9, 74.0 and 55.7 dB at 10 mV and within 0.3 dB of the extracted figures at 50 and
-100 mV, so the layout does not cause the miss.
+gave 0.2 to 0.4 dB less at every point (worst 79.7 dB at ff_hot and 10 mV).

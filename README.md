@@ -60,9 +60,10 @@ The drawn core (op-amp, nulling transistor, Cc and trim DAC) is written by `layo
 with gdstk (`make layout`, `build/gds/core.gds`) and judged in its own configuration,
 `signoff/core.toml`. It is DRC clean in the kit's KLayout deck and matches its schematic in
 LVS. The drawing, the matching and the figures of the extracted core are in
-`doc/layout.rst`. Its open-loop DC gain misses 70 dB at 10 mV input at tt (69.1 dB) and
-ff_hot (55.8 dB), as the schematic does (design review C2). Since the core is drawn, the
-opamp and trim_dac schematics no longer carry estimated wire loads.
+`doc/layout.rst`. On the extracted core its open-loop DC gain is 79.9 dB or more over
+10 to 100 mV input at all three corners (row core_dc_gain, `signoff run signoff/core.toml`).
+Since the core is drawn, the opamp and trim_dac schematics no longer carry estimated wire
+loads, and the results above have not been rerun without them.
 
 ## Ports
 
