@@ -557,7 +557,8 @@ def build_block(cv, kind, x0, y0, lines, supply, outside, forbidden=()):
             rows.append(Row(cv, kind, x, active, seg.width, seg.lengths, seg.diffusions, gates, seg.sides))
         top_active = max(row.sd_high for row in rows)
 
-        # diffusion bars
+        # diffusion bars, over a wide line or above a narrow one, whose strips are then carried up past
+        # the active and whose gate heads must all sit below it
         if over:
             centre = active + narrow / 2
             bar_y = {net: centre + (k - (len(nets) - 1) / 2) * TRACK for k, net in enumerate(nets)}
