@@ -6,15 +6,16 @@ RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 COSIM := build/cosim/cal_sar_cosim.so
 OPEN_LOOP := build/bench/sense_open.spice
 LOCAL_LOOP := build/bench/sense_local.spice
+TRIM_TRANSFER := build/bench/sense_trim.spice
 
-.PHONY: all build check test signoff gmid crossings mismatch clean
+.PHONY: all build layout png rules check test signoff gmid crossings mismatch clean
 
 all: build
 	$(SIGNOFF) sim $(CONFIG) full --corner tt --samples 0
 
 RAMP := build/bench/supply_ramp.spice
 
-build: $(COSIM) $(OPEN_LOOP) $(LOCAL_LOOP) $(RAMP)
+build: $(COSIM) $(OPEN_LOOP) $(LOCAL_LOOP) $(TRIM_TRANSFER) $(RAMP)
 
 # vlnggen names its library after the first .v file, so the .sv sources give
 # a bare ".so" that is renamed here.
@@ -31,6 +32,9 @@ $(OPEN_LOOP): cells/sense_top.spice tools/open_loop_netlist.py
 $(LOCAL_LOOP): cells/opamp.spice cells/core.spice cells/sense_top.spice tools/local_loop_netlist.py
 	$(PYTHON) tools/local_loop_netlist.py cells $@
 
+$(TRIM_TRANSFER): cells/opamp.spice cells/core.spice cells/sense_top.spice tools/trim_transfer_netlist.py
+	$(PYTHON) tools/trim_transfer_netlist.py cells $@
+
 # The benches include the committed benches/supply_ramp.spice; this copy is made fresh so that
 # signoff's rebuilt check compares the two.
 $(RAMP): tools/supply_ramp.py
@@ -38,6 +42,7 @@ $(RAMP): tools/supply_ramp.py
 	$(PYTHON) tools/supply_ramp.py $@
 
 DEPS := build/python-packages.stamp
+GDS := build/gds/core.gds
 
 $(DEPS): requirements.txt
 	mkdir -p $(dir $@)
@@ -47,10 +52,25 @@ $(DEPS): requirements.txt
 test: build $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	$(SIGNOFF) run $(CONFIG)
+# The core's drawing, and the picture of it in doc/, which needs KLayout's Python
+layout: $(GDS)
 
-check: test signoff
+png: $(GDS)
+	$(PYTHON_EXE) tools/layout_png.py $(GDS) doc/core_layout.png
+
+$(GDS): layout/core.py cells/core.spice cells/opamp.spice cells/trim_dac.spice $(DEPS)
+	$(PYTHON) layout/core.py $@
+
+# LU.b and the wide-metal spacings, measured by our own script
+rules: $(GDS)
+	$(PYTHON) tools/layout_rules.py $(GDS)
+
+# Both configurations run even when the first fails, and either failure fails the target.
+signoff: build layout
+	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(SIGNOFF) run signoff/core.toml || status=$$?; exit $$status
+
+check: test rules signoff
 
 # CROSSINGS AND MISMATCH
 # Both run outside CI. Their figures are recorded in doc/crossings.rst and doc/mismatch.rst.
