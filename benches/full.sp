@@ -45,7 +45,7 @@ xlogic vddd 0 clk en det trim5 trim4 trim3 trim2 trim1 trim0 cal det_en done sat
 .option method=gear reltol=1e-3
 .control
 save v(out) v(snsp) v(snsn) v(en_src) v(done) v(sat) v(cal) i(vdda) v(vdda) v(vddd)
-+ v(xdut.xcore.xamp.z) v(xdut.xcore.xamp.common) v(xdut.xcore.x) v(xdut.xcore.y)
++ v(xdut.xcore.z) v(xdut.xcore.common) v(xdut.xcore.x) v(xdut.xcore.y)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 1u 1.35m
 let out_rel = v(out) - v(snsn)
@@ -71,12 +71,12 @@ meas tran trim_code find code at=1.34m
 * CALIBRATION HEADROOM AND PLATE
 * The last decision ends with the code within a bit of the null, so OUT sits near the detector
 * threshold and both inputs on SNSN, which is the state whose offset the trim removes.
-let vsd_x = v(xdut.xcore.xamp.common) - v(xdut.xcore.x)
-let vsd_y = v(xdut.xcore.xamp.common) - v(xdut.xcore.y)
+let vsd_x = v(xdut.xcore.common) - v(xdut.xcore.x)
+let vsd_y = v(xdut.xcore.common) - v(xdut.xcore.y)
 meas tran vsd_x_cal find vsd_x at=1.075m
 meas tran vsd_y_cal find vsd_y at=1.075m
-meas tran plate_max max v(xdut.xcore.xamp.z) from=125u to=1.075m
-meas tran plate_min min v(xdut.xcore.xamp.z) from=125u to=1.075m
+meas tran plate_max max v(xdut.xcore.z) from=125u to=1.075m
+meas tran plate_min min v(xdut.xcore.z) from=125u to=1.075m
 meas tran vdda_cal avg v(vdda) from=125u to=1.075m
 
 * TRIMMED OFFSET AND GAIN

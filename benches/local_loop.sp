@@ -5,6 +5,7 @@ luzsensetrim regulated-cascode loops, loop gain by Tian's double injection at ea
 
 .include cells/core.spice
 .include cells/sense_top.spice
+.include cells/trim_dac.spice
 .include build/bench/sense_local.spice
 
 vdda vdda 0 {vdd}

@@ -32,7 +32,7 @@ op
 echo "vout_dc = $&v(out)"
 
 * MZ gate drive over its source (review M6)
-let vgz_minus_out1_mv = 1000 * (v(xdut.vgz) - v(xdut.xcore.xamp.out1))
+let vgz_minus_out1_mv = 1000 * (v(xdut.vgz) - v(xdut.xcore.out1))
 echo "vgz_minus_out1_mv = $&vgz_minus_out1_mv"
 
 ac dec 40 10 100meg
@@ -43,8 +43,8 @@ alter @iinject[acmag] = 1
 ac dec 40 10 100meg
 let vx_current = v(out)
 let ix_current = i(vinject)
-let v_out1 = v(xdut.xcore.xamp.out1)
-let v_z = v(xdut.xcore.xamp.z)
+let v_out1 = v(xdut.xcore.out1)
+let v_z = v(xdut.xcore.z)
 let i_ccref = -i(vccref)
 wrdata loop_ac.txt real(ac1.vx_voltage) imag(ac1.vx_voltage) real(ac1.ix_voltage) imag(ac1.ix_voltage)
 + real(vx_current) imag(vx_current) real(ix_current) imag(ix_current)

@@ -1,5 +1,6 @@
 luzsensetrim trim transfer: offset source at the INP device, calibrations across three code edges
 
+.include cells/trim_dac.spice
 .include build/bench/sense_trim.spice
 
 * SUPPLIES AND BIAS

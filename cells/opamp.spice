@@ -1,4 +1,4 @@
-.subckt opamp VDDA VSS INP INN OUT X Y VBP VBPC VGZ VZR GZSTACK CAL
+.subckt opamp VDDA VSS INP INN OUT X Y VBP VBPC VGZ VZR GZSTACK CAL OUT1 Z COMMON
 
 * TAIL
 xmtail TAIL VBP VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2     $ 0.5 uA, 4u fingers as in the VBP reference

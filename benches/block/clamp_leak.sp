@@ -1,7 +1,9 @@
 Open plate clamp leak after calibration and the input offset that it leaves
 
-.include cells/core.spice
-.include cells/sense_top.spice
+* The figures are device currents, which an extracted netlist renumbers, so the bench runs on
+* the schematic copy of the core that the trim-transfer bench uses, with its input gate joined.
+.include cells/trim_dac.spice
+.include build/bench/sense_trim.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -14,7 +16,7 @@ vshunt snsp_src 0 0.02
 rsnsp snsp_src snsp 10
 
 * In operation, trim at mid-scale, detector off
-xdut vdda 0 snsp 0 ibias out det 0 0 vddd 0 0 0 0 0 sense_top
+xdut vdda 0 snsp 0 ibias out det 0 0 vddd 0 0 0 0 0 inp inp sense_trim
 cload out 0 5p
 
 .option method=gear reltol=1e-4
@@ -29,7 +31,7 @@ let vout_20 = v(out)
 let clamp_20 = @n.xdut.xcore.xamp.xmclamp1.nsg13_lv_nmos[ide] + @n.xdut.xcore.xamp.xmclampp1.nsg13_lv_pmos[ide]
 let pull_20 = -(@n.xdut.xcore.xamp.xmz_1.nsg13_lv_nmos[ide] + @n.xdut.xcore.xamp.xmz_2.nsg13_lv_nmos[ide])
 let gm1_20 = @n.xdut.xcore.xamp.xminp.nsg13_lv_pmos[gm]
-let z_minus_vzr_20 = v(xdut.xcore.xamp.z) - v(xdut.vzr)
+let z_minus_vzr_20 = v(xdut.xcore.z) - v(xdut.vzr)
 
 alter vshunt dc = 0.08
 op
@@ -37,7 +39,7 @@ let vout_80 = v(out)
 let clamp_80 = @n.xdut.xcore.xamp.xmclamp1.nsg13_lv_nmos[ide] + @n.xdut.xcore.xamp.xmclampp1.nsg13_lv_pmos[ide]
 let pull_80 = -(@n.xdut.xcore.xamp.xmz_1.nsg13_lv_nmos[ide] + @n.xdut.xcore.xamp.xmz_2.nsg13_lv_nmos[ide])
 let gm1_80 = @n.xdut.xcore.xamp.xminp.nsg13_lv_pmos[gm]
-let z_minus_vzr_80 = v(xdut.xcore.xamp.z) - v(xdut.vzr)
+let z_minus_vzr_80 = v(xdut.xcore.z) - v(xdut.vzr)
 
 * OFFSET
 * Intercept of the line through the two outputs that the leak alone would give, as the full
