@@ -29,8 +29,8 @@ xdut vdda 0 snsp snsn ibias out det cal det_en trim5 trim4 trim3 trim2 trim1 tri
 cload out 0 5p
 
 * CONTROLLER
-* cal_sar as in benches/cal_logic.spice, but clocked by a digital oscillator. The kit buffer on an
-* analog clock cuts the time step at every edge, which would dominate a run of 22 calibrations.
+* cal_sar as in benches/cal_logic.spice, but clocked by a digital oscillator, so that clock edges
+* through the kit buffer do not cut the analog time step through a run of 21 calibrations.
 xlogic vddd 0 en det logic5 logic4 logic3 logic2 logic1 logic0 logic_cal logic_det_en done sat
 + cal_logic_clocked
 .subckt cal_logic_clocked VDDD VSS EN DET TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL DET_EN DONE SAT
@@ -82,6 +82,8 @@ let slot = 1.2m
 
 * STATIC NULLS
 * Each edge code is forced with CAL high, and the offset source is swept to where DET trips.
+* The fine sweep starts where the coarse one did, because at ff_hot an operating point within
+* a few hundred uV of the trip did not converge.
 * Values cross from one plot to the next as strings, and every vector of the script lives in
 * the const plot.
 let nulls = vector(edge_count)
@@ -99,9 +101,8 @@ while edge < edge_count
   dc voffset -2m 2m 20u
   let trip = v(vddd)[0] / 2
   meas dc coarse when v(det)=$&trip
-  let from = coarse - 25u
-  let to = coarse + 25u
-  dc voffset $&from $&to 0.5u
+  let to = coarse + 40u
+  dc voffset -2m $&to 1u
   let trip = v(vddd)[0] / 2
   meas dc fine when v(det)=$&trip
   set null = "$&fine"

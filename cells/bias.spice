@@ -17,10 +17,10 @@ XMNAC VBP IBIAS sinka VSS sg13_lv_nmos w=4u l=8u ng=4     ; copy of MNIC, nMOS g
 XMNC  sinkc nmirror VSS VSS sg13_lv_nmos w=1u l=8u        ; one unit, 62.5 nA into the VBPC generator
 XMNCC VBPC IBIAS sinkc VSS sg13_lv_nmos w=1u l=8u         ; copy of one MNIC finger
 XMND1 sinkd1 nmirror VSS VSS sg13_lv_nmos w=1u l=8u       ; two units in series, 31 nA, for a 0.5 nA DAC unit
-XMND2 sinkd nmirror sinkd1 VSS sg13_lv_nmos w=1u l=8u
+XMND2 sinkd nmirror sinkd1 VSS sg13_lv_nmos w=1u l=8u    ; upper unit of the pair
 XMNDC VBD IBIAS sinkd VSS sg13_lv_nmos w=1u l=8u          ; copy of one MNIC finger
 XMNE1 sinke1 nmirror VSS VSS sg13_lv_nmos w=1u l=8u       ; two units in series, 31 nA into the VBDC generator
-XMNE2 sinke nmirror sinke1 VSS sg13_lv_nmos w=1u l=8u
+XMNE2 sinke nmirror sinke1 VSS sg13_lv_nmos w=1u l=8u    ; upper unit of the pair
 XMNEC VBDC IBIAS sinke VSS sg13_lv_nmos w=1u l=8u         ; copy of one MNIC finger
 
 * VBP REFERENCE
@@ -36,8 +36,8 @@ XMPCD VBPC VBPC pcas VDDA sg13_lv_pmos w=1u l=1u          ; cascode replica at 6
 * 62 units and a half unit share the 31 nA, so each carries the 0.5 nA of a DAC unit.
 * The bank is one instance with m=62. Its units share one mismatch draw, which moves the
 * LSB of every code alike, and the whole-circuit transient runs far faster than with 62 devices.
-* At ff_hot these diodes sit at only 0.12 V, below the cascoded DAC unit's VSD, which leaves
-* a DAC unit there about 1.6% above its reference.
+* At ff_hot these diodes sit at only 0.09 V, below the cascoded DAC unit's VSD, which leaves
+* a DAC unit there a few percent above its reference. That scales the LSB alone.
 XMPD VBD VBD VDDA VDDA sg13_lv_pmos w=1u l=8u m=62      ; 62 DAC units as one device, see above
 XMPDH1 dhalf VBD VDDA VDDA sg13_lv_pmos w=1u l=8u         ; two units in series make the half unit
 XMPDH2 VBD VBD dhalf VDDA sg13_lv_pmos w=1u l=8u
@@ -45,7 +45,7 @@ XMPDH2 VBD VBD dhalf VDDA sg13_lv_pmos w=1u l=8u
 * VBDC GENERATOR
 * MPET shares its gate with MPED, so dcas settles within microseconds. With a fixed gate from
 * elsewhere MPET sits near saturation and dcas took over 50 us to settle at power-up.
-XMPET dcas VBDC VDDA VDDA sg13_lv_pmos w=2u l=20u         ; length sets the DAC unit VSD, 0.16 to 0.24 V over corners
+XMPET dcas VBDC VDDA VDDA sg13_lv_pmos w=2u l=20u         ; length sets the DAC unit VSD, 0.14 to 0.22 V over corners
 XMPED VBDC VBDC dcas VDDA sg13_lv_pmos w=62u l=2u ng=62   ; 62 DAC cascodes at 0.5 nA a finger
 
 * REPLICA STACK

@@ -59,15 +59,15 @@ xmc0 STEER0 VBDC UNIT0 VDDA sg13_lv_pmos w=1u l=2u
 * the stack VSD of the bit units. It sources into Y while CAL is high and into X after calibration.
 * The search ends on the largest code below the null, up to one LSB low, and moving the half unit
 * from Y to X afterwards raises OUT by half an LSB, which centres the residual on zero.
-xmh_top HALFMID VBD VDDA VDDA sg13_lv_pmos w=1u l=8u
+xmh_top HALFMID VBD VDDA VDDA sg13_lv_pmos w=1u l=8u      $ unit geometry, so it tracks the bits
 xmh_bot HALF VBD HALFMID VDDA sg13_lv_pmos w=1u l=8u
-xmhc STEERH VBDC HALF VDDA sg13_lv_pmos w=1u l=2u
-xmci CALB CAL VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
+xmhc STEERH VBDC HALF VDDA sg13_lv_pmos w=1u l=2u         $ one unit cascode
+xmci CALB CAL VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u        $ as the bit inverters, for leakage
 xmcin CALB CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmcj CALD CALB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
 xmcjn CALD CALB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmshx X CALD STEERH VDDA sg13_lv_pmos w=0.15u l=0.13u     $ on while CAL is low
-xmshy Y CALB STEERH VDDA sg13_lv_pmos w=0.15u l=0.13u     $ on while CAL is high
+xmshx X CALD STEERH VDDA sg13_lv_pmos w=0.15u l=0.13u     $ minimum, as the small bit switches
+xmshy Y CALB STEERH VDDA sg13_lv_pmos w=0.15u l=0.13u
 
 * UNIT SOURCES
 * Each bit is one device of 2^k unit fingers (1u/8u, 0.5 nA at VBD). The kit draws mismatch on the

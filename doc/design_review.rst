@@ -3,7 +3,8 @@ Design review
 
 Each finding of the plan's reviews is listed with its failing case, its severity, the
 fix taken and the run that covers it. R1 to R5 and M1 to M7 come from the first review
-of the plan; S1 comes from a second one. No limit was eased. Where the covering run
+of the plan; S1 comes from a second one. C1 to C8 come from the review of the first
+circuit. No limit was eased. Where the covering run
 belongs to a part that is not built yet, the last column says so, and the part is
 listed in ``signoff/pending``. Project rows named here are in
 ``signoff/luzsensetrim.toml`` and run in every ``signoff run``.
@@ -117,3 +118,29 @@ listed in ``signoff/pending``. Project rows named here are in
        sample against SNSN.
      - ``full`` bench run with ``vsnsn = 10m`` (project row ``offset_snsn``), OUT
        measured against SNSN.
+   * - C1
+     - The half unit sourced into Y in calibration and in operation alike, so the
+       search removed it with the rest of the offset. The trimmed offset lay between 0
+       and +1 LSB, -10 to +290 uV at tt with an LSB of 269 uV.
+     - serious
+     - The half unit is steered into Y while CAL is high and into X while it is low,
+       which raises OUT by half an LSB after calibration.
+     - ``trim_transfer`` bench at every corner (``window_low_uv``,
+       ``window_high_uv``), and the signed offsets of the ``full`` bench at every
+       corner and 20 samples.
+   * - C3
+     - The 1 nA unit gave an LSB of 269 uV at tt, four times coarser than a raw sigma
+       of about 0.5 mV needs.
+     - serious
+     - The VBD and VBDC references take 31 nA, so a DAC unit carries 0.5 nA. The range
+       of 31.5 LSB either side stays above six sigma at -40 C.
+     - ``trim_transfer`` bench at every corner (``lsb_uv``), and the offset rows.
+   * - C6
+     - A trial that oversteps the null by a fraction of an LSB starts from the rail
+       that the previous trial left OUT at, and may not cross the threshold within the
+       decision. Each code edge lay up to 0.29 LSB from its static null at tt.
+     - minor
+     - CAL is low for the first two cycles of each decision, which closes the loop and
+       starts every trial from the linear operating point.
+     - ``trim_transfer`` bench at every corner (project row ``trim_unsure_zone``, at
+       most 0.1 LSB), and the CAL timing in ``tests/test_cosim.py``.

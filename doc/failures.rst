@@ -143,3 +143,34 @@ folding node. A 0.22 pF cap_cmim on VCX and on VCY brings the estimate near 70 d
 That sample then ran through, and a run of the first 300 us lost the step in none of 80
 seeds at tt (1 of 80 before). Settling at tt went from 8.84 to 8.44 us and the phase
 margin at 100 mV from 72.1 to 71.8 degrees; the DC gain and noise did not move.
+
+Trim window and LSB
+-------------------
+
+The half unit first sourced into Y in calibration and in operation alike. The search
+removed it with the rest of the offset, so it centred nothing, and because the search
+ends on the largest code below the null, the trimmed offset lay between 0 and +1 LSB.
+An offset source swept across a code edge at tt gave -10 to +290 uV with an LSB of
+269 uV. The half unit is now steered by CAL, into Y while CAL is high and into X while it
+is low, so OUT rises by half an LSB once calibration ends.
+
+The 1 nA unit made the LSB four times coarser than a raw sigma of about 0.5 mV needs. The
+VBD and VBDC references now take 31 nA from two mirror units in series, so a DAC unit
+carries 0.5 nA and the VBDC cascodes keep the unit density.
+
+With both changes the trim-transfer bench at tt (LSB 131.5 uV) put the calibrated code
+edges 23 to 39 uV (up to 0.29 LSB) away from their static nulls, each towards the side
+that the previous trial had left OUT on, and the trimmed offsets spread over 1.5 LSB
+(-108.7 to +89.1 uV). After a trial that oversteps the null, OUT sits at a rail. When
+OUT is high, OUT1 has pulled the Y folding node down through its cascode and the
+auxiliary amplifier has driven VCY to VDDA. The next trial moves that state only with the
+input error current, a few tens of pA near the null, and OUT was still 0.15 V above the
+detector threshold when DET was sampled. Each decision now begins with two clock cycles
+of CAL low, which closes the loop and returns every node to its linear operating point,
+and the open-loop trial has the remaining 14 cycles. The edges then lie 4 to 9 uV
+(0.035 to 0.06 LSB) from their nulls, all on the same side, and the trimmed offsets span
+0.99 LSB at every corner.
+
+In the same bench the static null sweep at ff_hot lost its operating point ("timestep
+too small") whenever the fine sweep started within a few hundred uV of the trip. The
+fine sweep now starts at -2 mV, as the coarse one does, with steps of 1 uV.

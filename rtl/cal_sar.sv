@@ -17,6 +17,7 @@ module cal_sar (
 
   localparam logic [5:0] MID_SCALE = 6'b100000;
   localparam logic [3:0] DECISION_LAST = 4'd15;  // 16 cycles a decision
+  localparam logic [3:0] PRESET_LAST = 4'd1;     // first 2 cycles of a decision in closed loop
   localparam logic [3:0] SETTLE_LAST = 4'd3;     // 4 cycles of closed-loop settling
 
   logic [1:0] state;
@@ -24,6 +25,7 @@ module cal_sar (
   logic [3:0] cycle;
   logic [5:0] code;
   logic       calibrating;
+  logic       loop_open;
   logic       finished;
   logic       saturated;
   logic       en_meta, en_sync;
@@ -51,7 +53,10 @@ module cal_sar (
   end
 
   // SEARCH
-  // A set bit raises OUT, so a high detector clears the trial bit.
+  // A set bit raises OUT, so a high detector clears the trial bit. Each decision begins with
+  // CAL low for two cycles, which closes the loop and brings the amplifier out of the rail that
+  // the last decision left it at. Otherwise the slow recovery from that rail decides trials
+  // within a fraction of an LSB of the null.
   always_ff @(posedge CLK or negedge EN) begin
     if (!EN) begin
       state       <= IDLE;
@@ -59,6 +64,7 @@ module cal_sar (
       cycle       <= 4'd0;
       code        <= MID_SCALE;
       calibrating <= 1'b0;
+      loop_open   <= 1'b0;
       finished    <= 1'b0;
       saturated   <= 1'b0;
     end else begin
@@ -77,8 +83,10 @@ module cal_sar (
           if (bit_index > 3'd5) begin
             state       <= IDLE;
             calibrating <= 1'b0;
+            loop_open   <= 1'b0;
           end else if (cycle == DECISION_LAST) begin
-            cycle <= 4'd0;
+            cycle     <= 4'd0;
+            loop_open <= 1'b0;
             if (det_sync)
               code[bit_index] <= 1'b0;
             if (bit_index == 3'd0) begin
@@ -90,6 +98,8 @@ module cal_sar (
             end
           end else begin
             cycle <= cycle + 4'd1;
+            if (cycle == PRESET_LAST)
+              loop_open <= 1'b1;
           end
         end
 
@@ -109,7 +119,7 @@ module cal_sar (
   end
 
   assign TRIM   = code;
-  assign CAL    = calibrating;
+  assign CAL    = loop_open;
   assign DET_EN = calibrating;
   assign DONE   = finished;
   assign SAT    = saturated;

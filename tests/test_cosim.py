@@ -11,8 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "cosim" / "cal_sar_cosim.so"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PERIOD = 10e-6
-NAMES = ["code_reset", "cal_reset", "code_first", "code_second", "cal_time", "cal_end",
-         "deten_time", "done_time", "code_final", "sat_final"]
+NAMES = ["code_reset", "cal_reset", "code_first", "code_second", "cal_time", "cal_first_end",
+         "cal_last_time", "cal_end", "deten_time", "deten_end", "done_time", "code_final",
+         "sat_final"]
 
 
 def run_sequence(tmp_path, det_level):
@@ -52,11 +53,15 @@ def test_sequence_timing_and_bit_order(sequence):
     det_level, _, figures = sequence
     enable = 50.01e-6
     # two synchronizer edges, then the controller leaves idle on the third
-    assert (figures["cal_time"] - enable) / PERIOD == pytest.approx(2.5, abs=0.6)
-    assert figures["deten_time"] == pytest.approx(figures["cal_time"], abs=1e-7)
+    assert (figures["deten_time"] - enable) / PERIOD == pytest.approx(2.5, abs=0.6)
+    # each decision opens the loop two cycles after it starts and closes it as it ends
+    assert (figures["cal_time"] - figures["deten_time"]) / PERIOD == pytest.approx(2, abs=0.1)
+    assert (figures["cal_first_end"] - figures["cal_time"]) / PERIOD == pytest.approx(14, abs=0.1)
+    assert (figures["cal_last_time"] - figures["deten_time"]) / PERIOD == pytest.approx(82, abs=0.1)
     # trial bits step down from the top; a high detector clears each one
     assert figures["code_first"] == 32
     assert figures["code_second"] == (32 + 16 if det_level < 0.6 else 16)
-    assert (figures["cal_end"] - figures["cal_time"]) / PERIOD == pytest.approx(96, abs=0.1)
+    assert (figures["cal_end"] - figures["deten_time"]) / PERIOD == pytest.approx(96, abs=0.1)
+    assert (figures["deten_end"] - figures["deten_time"]) / PERIOD == pytest.approx(96, abs=0.1)
     assert (figures["done_time"] - enable) / PERIOD == pytest.approx(102.5, abs=0.6)
     assert (figures["done_time"] - enable) / PERIOD < 112

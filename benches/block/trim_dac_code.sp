@@ -29,7 +29,7 @@ xpbd13 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
 xpbd14 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
 xpbd15 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
 xpbd16 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-ibd vbd 0 16n
+ibd vbd 0 8n
 rbd vbd 0 10g
 cbd vbd 0 2p
 * The cascode diodes sit 0.2 V below VDDA, the unit VSD that VBDC must give.
@@ -38,7 +38,7 @@ xpbdc1 vbdc vbdc bdcsource vdda sg13_lv_pmos w=1u l=2u
 xpbdc2 vbdc vbdc bdcsource vdda sg13_lv_pmos w=1u l=2u
 xpbdc3 vbdc vbdc bdcsource vdda sg13_lv_pmos w=1u l=2u
 xpbdc4 vbdc vbdc bdcsource vdda sg13_lv_pmos w=1u l=2u
-ibdc vbdc 0 4n
+ibdc vbdc 0 2n
 rbdc vbdc 0 10g
 
 * X AND Y LEVEL
@@ -59,7 +59,8 @@ vt3 t3 0 0
 vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
-xdut vdac 0 x y vbd vbdc t5 t4 t3 t2 t1 t0 trim_dac
+vcal cal 0 {vdd}
+xdut vdac 0 x y vbd vbdc cal t5 t4 t3 t2 t1 t0 trim_dac
 
 .control
 set num_threads=1
@@ -145,7 +146,24 @@ let itotal_na = 1e9*mean(itotal)
 * At code 32 X gets 32 units against 31.5 on Y, so this reads 0.5 when the half unit is right.
 let midscale_units = 1e9*idiff[32]/i_unit_na
 let steer5_max_v = vecmax(steer5)
+
+* HALF UNIT AFTER CALIBRATION
+* With CAL low the half unit moves to X, so code 32 reads 1.5 units.
+alter vt5 dc = $&vhigh
+alter vt4 dc = 0
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
+alter vcal dc = 0
+op
+let operation_units = 1e9*(i(vx) - i(vy))/const.i_unit_na
+set operation = "$&operation_units"
+destroy $curplot
+setplot const
+let midscale_operation_units = $operation
 print i_unit_na idiff_code0_na idiff_code32_na idiff_code63_na
 print dnl_max_lsb inl_max_lsb itotal_na itotal_spread_pa midscale_units steer5_max_v
+print midscale_operation_units
 .endc
 .end

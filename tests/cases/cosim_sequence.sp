@@ -22,8 +22,11 @@ meas tran cal_reset find v(cal) at=40u
 meas tran code_first find code at=100u
 meas tran code_second find code at=250u
 meas tran cal_time when v(cal)=0.6 rise=1
-meas tran cal_end when v(cal)=0.6 fall=1
+meas tran cal_first_end when v(cal)=0.6 fall=1
+meas tran cal_last_time when v(cal)=0.6 rise=6
+meas tran cal_end when v(cal)=0.6 fall=6
 meas tran deten_time when v(det_en)=0.6 rise=1
+meas tran deten_end when v(det_en)=0.6 fall=1
 meas tran done_time when v(done)=0.6 rise=1
 meas tran code_final find code at=1.19m
 meas tran sat_final find v(sat) at=1.19m
