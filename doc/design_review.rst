@@ -72,8 +72,8 @@ listed in ``signoff/pending``. Project rows named here are in
      - "DET high clears the bit" ends one whole LSB below the trip point, and the null
        is taken with OUT at the detector threshold.
      - minor
-     - A fixed half unit on X centres the window. The V_M/A_OL term is carried in
-       the budget.
+     - A half unit of the DAC centres the window (steered by CAL since C1). The
+       V_M/A_OL term is carried in the budget.
      - ``full`` bench offsets at every corner. The model's quantisation term is not
        built yet.
    * - M3
