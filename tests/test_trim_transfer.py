@@ -30,13 +30,17 @@ def test_lsb_window_and_zones_of_the_case():
     assert result["zones"][35] == pytest.approx(12e-6, abs=1e-9)
 
 
-def test_post_script_prints_the_case(tmp_path):
-    (tmp_path / "run.log").write_text(CASE.read_text())
+def run_post(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(ROOT / "benches/post_trim_transfer.py")],
                             env=environment, capture_output=True, text=True, check=True)
-    figures = measure.read_figures(result.stdout, ["lsb_uv", "window_low_uv", "window_high_uv",
-                                                   "unsure_uv", "unsure_lsb"])
+    return measure.read_figures(result.stdout, ["lsb_uv", "window_low_uv", "window_high_uv",
+                                                "unsure_uv", "unsure_lsb"])
+
+
+def test_post_script_prints_the_case(tmp_path):
+    figures = run_post(tmp_path, CASE.read_text())
     assert figures["lsb_uv"] == pytest.approx(130.0, abs=0.01)
     assert figures["window_low_uv"] == pytest.approx(-72.0, abs=0.1)
     assert figures["window_high_uv"] == pytest.approx(62.0, abs=0.1)
@@ -45,6 +49,14 @@ def test_post_script_prints_the_case(tmp_path):
 
 
 # ORDER
+
+def test_post_script_takes_the_widest_zone_in_either_order(tmp_path):
+    lines = CASE.read_text().splitlines()
+    figures = run_post(tmp_path, "\n".join(reversed(lines)) + "\n")
+    assert figures["unsure_uv"] == pytest.approx(12.0, abs=0.01)
+    assert figures["window_low_uv"] == pytest.approx(-72.0, abs=0.1)
+    assert figures["window_high_uv"] == pytest.approx(62.0, abs=0.1)
+
 
 def test_results_do_not_depend_on_the_order_of_lines():
     nulls, calibrations = case()
