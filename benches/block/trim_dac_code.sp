@@ -1,45 +1,15 @@
 Trim DAC differential current against code
 
-* CORNER
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
 .option method=gear reltol=1e-4
 .csparam vhigh={vdd}
 
-.include ../../cells/trim_dac.spice
+.include cells/trim_dac.spice
+.include cells/bias.spice
 
-* BIAS STAND-IN
+* BIAS
 vdda vdda 0 {vdd}
-xpbd1 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd2 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd3 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd4 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd5 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd6 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd7 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd8 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd9 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd10 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd11 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd12 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd13 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd14 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd15 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-xpbd16 vbd vbd vdda vdda sg13_lv_pmos w=1u l=8u
-ibd vbd 0 8n
-rbd vbd 0 10g
-cbd vbd 0 2p
-* The cascode diodes sit 0.2 V below VDDA, the unit VSD that VBDC must give.
-vbdcs vdda bdcsource 0.2
-xpbdc1 vbdc vbdc bdcsource vdda sg13_lv_pmos w=1u l=2u
-xpbdc2 vbdc vbdc bdcsource vdda sg13_lv_pmos w=1u l=2u
-xpbdc3 vbdc vbdc bdcsource vdda sg13_lv_pmos w=1u l=2u
-xpbdc4 vbdc vbdc bdcsource vdda sg13_lv_pmos w=1u l=2u
-ibdc vbdc 0 2n
-rbdc vbdc 0 10g
+ibias 0 ibias 250n
+xbias vdda 0 ibias cal vbp vbpc vbd vbdc vgz vzr gzstack bias
 
 * X AND Y LEVEL
 * A copy of the amplifier's auxiliary nMOS at its 75 nA sets the folding-node level, 0.12 to 0.30 V
@@ -52,7 +22,6 @@ vx x xs 0
 vy y ys 0
 
 * DUT
-vdac vdac 0 {vdd}
 vt5 t5 0 0
 vt4 t4 0 0
 vt3 t3 0 0
@@ -60,7 +29,7 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 vcal cal 0 {vdd}
-xdut vdac 0 x y vbd vbdc cal t5 t4 t3 t2 t1 t0 trim_dac
+xdut vdda 0 x y vbd vbdc cal t5 t4 t3 t2 t1 t0 trim_dac
 
 .control
 set num_threads=1
