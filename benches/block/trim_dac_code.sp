@@ -131,8 +131,12 @@ set operation = "$&operation_units"
 destroy $curplot
 setplot const
 let midscale_operation_units = $operation
+
+* The search removes whatever the array leaks at code 32, so the step of the half unit when CAL
+* falls is what centres the window, one unit for half an LSB.
+let half_step_units = midscale_operation_units - midscale_units
 print i_unit_na idiff_code0_na idiff_code32_na idiff_code63_na
 print dnl_max_lsb inl_max_lsb itotal_na itotal_spread_pa midscale_units steer5_max_v
-print midscale_operation_units
+print midscale_operation_units half_step_units
 .endc
 .end
