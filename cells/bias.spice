@@ -69,12 +69,17 @@ XCZR  VZR VSS cap_cmim w=16u l=16u                        ; stiffens VZR against
 * CALIBRATION BUFFER OF VZR
 * While CAL is high the plate of Cc is held at VZR, so each swing of OUT pushes Cc dOUT/dt into VZR
 * one way or the other. With the short M6 units OUT falls at 5 to 8 V/us during a decision, and a
-* fixed 1 uA source let VZR fall below VSS. During calibration a follower of ten MR units with its
-* gate on GZSTACK and a diode of ten M6U units join VZR. At rest both carry 10 to 20 times the current
-* of a replica unit, so VZR keeps its replica level, and a kick either way turns one of them on
-* exponentially.
+* fixed 1 uA source let VZR fall below VSS. During calibration a follower of ten MR units and a
+* diode of ten M6U units join VZR. The follower's gate comes from a stack of its own, one MRU over
+* one M6U at 100 nA, because with its gate on GZSTACK the replica MR dragged the gate down with VZR
+* and ngspice lost the step on an OUT edge. At rest both carry about ten times the replica unit
+* current, so VZR keeps its replica level, and a kick either way turns one of them on exponentially.
 XMPRS vzrboost calb VDDA VDDA sg13_lv_pmos w=1u l=1u     ; on while CAL is high; 1u long for its off leak at ff_hot
-XMRB  vzrboost GZSTACK VZR VSS sg13_lv_nmos w=10u l=1u ng=10 ; ten MR units as a follower, 1.6 to 2.0 uA at rest
+XMRB  vzrboost boostref VZR VSS sg13_lv_nmos w=10u l=1u ng=10 ; ten MR units as a follower, 1.1 to 1.5 uA at rest
+XMPF  boostref VBP VDDA VDDA sg13_lv_pmos w=4u l=10u      ; 100 nA, one finger of MPR
+XMRF  boostref boostref boostmid VSS sg13_lv_nmos w=1u l=1u ; one MRU
+XM6F  boostmid boostmid VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; one M6U
+XCBF  boostref VSS cap_cmim w=12u l=12u                   ; holds the follower gate through a kick
 XMDW  vzrdiode VZR VSS VSS sg13_lv_nmos w=3u l=0.13u ng=10 ; ten M6U units, gate on VZR
 XMDS  VZR cald vzrdiode VSS sg13_lv_nmos w=1u l=0.5u      ; closes the diode while CAL is high
 

@@ -3,7 +3,8 @@ Design review
 
 Each finding of the plan's reviews is listed with its failing case, its severity, the
 fix taken and the run that covers it. R1 to R5 and M1 to M7 come from the first review
-of the plan; S1 comes from a second one. No limit was eased. Where the covering run
+of the plan; S1 comes from a second one. The C cases come from the review of the first
+circuit. No limit was eased. Where the covering run
 belongs to a part that is not built yet, the last column says so, and the part is
 listed in ``signoff/pending``. Project rows named here are in
 ``signoff/luzsensetrim.toml`` and run in every ``signoff run``.
@@ -81,8 +82,9 @@ listed in ``signoff/pending``. Project rows named here are in
      - minor
      - The plate is tied to the replica level VZR while CAL is high. That alone let
        Cc drag VZR to -0.17 V at tt and, with a pull-up added, to 1.54 V at ss_cold, so
-       while CAL is high VZR also gets a 1 uA source and a diode of ten M6R units,
-       which keeps its level and stiffens it both ways (doc/failures.rst).
+       while CAL is high VZR also gets a follower of ten MR units and a diode of ten
+       M6U units, which keep its level and stiffen it both ways. The clamp is an nMOS
+       and a pMOS pair, because VZR is too high at ss_cold for nMOS alone.
      - ``full`` bench at every corner and 20 samples: ``plate_max`` and
        ``plate_min`` during calibration, project row ``plate_headroom`` (at least
        0 mV from either rail).
@@ -117,3 +119,34 @@ listed in ``signoff/pending``. Project rows named here are in
        sample against SNSN.
      - ``full`` bench run with ``vsnsn = 10m`` (project row ``offset_snsn``), OUT
        measured against SNSN.
+   * - C2
+     - At 10 mV input OUT is 80 mV and the dense M6 units were in triode. The open-loop
+       gain fell to 69.8 dB at tt and 55.7 dB at ff_hot.
+     - serious
+     - M6 is twelve minimum-length units in weak inversion, whose high threshold keeps
+       the first-stage output at 0.23 V or more for the Y-side cascode. M6R and MZ are
+       rebuilt from the new unit.
+     - ``openloop`` bench at 10, 50 and 100 mV at every corner (locked row
+       ``dc_gain``), with ``loop`` for ``phase_margin`` and ``nulling_ratio``.
+   * - C4
+     - The regulated-cascode loops were never shown stable.
+     - serious
+     - None needed beyond the 0.22 pF caps on VCX and VCY. Each copy of the bench now
+       has its own bench current.
+     - ``local_loop`` bench, Tian's injection at each cascode gate in operation and
+       with CAL high at every corner (project row ``local_loop_margin``, at least 60
+       degrees).
+   * - C5
+     - The replica that sets R_Z sat in the bias block, away from M6 and MZ.
+     - serious
+     - M6R and MR are in the op-amp, to be drawn beside M6 and MZ. The bias block
+       keeps the 400 nA feed and the CAL gating.
+     - ``loop`` bench ``k`` and ``pm_deg`` now, and on the extracted core once it is
+       drawn.
+   * - C7
+     - The open plate clamp leaks between Z and VZR after calibration only.
+     - minor
+     - None needed. In operation Z stays within 70 mV of VZR, and the leak moves the
+       input offset by 1.9 uV at most at ff_hot.
+     - ``clamp_leak`` bench at 20 and 80 mV input from the operating point (project
+       row ``clamp_leak_offset``, at most 20 uV, 20 samples at ff_hot).

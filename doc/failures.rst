@@ -81,8 +81,28 @@ at ff_hot. A denser M6U (w0.15 to 0.2, l6) gave 1 dB more gain but let k rise to
 10 mV input and the phase margin fall to 60 degrees. With the dense M6U, MZ of five MRU
 gave k = 1.3 at ff_hot and 100 mV, so MZ has two.
 
+The dense M6U was in triode at OUT = 80 mV (10 mV input), and the open-loop gain there fell to
+69.8 dB at tt and 55.7 dB at ff_hot. M6U is now a minimum-length unit, w0.3u l0.13u, at 45 to
+70 nA/sq. The reverse short-channel effect of sg13_lv nMOS puts its VGS 0.19 to 0.23 V above
+that of a 1 um unit of the same aspect ratio at the same current, so the first-stage output
+still sits at 0.23 V or more at ff_hot while M6 runs in weak inversion. At 80 mV no unit is
+fully saturated at 105 C (2.5 U_T), and M6U keeps a gm/gds of 3.8 there against 5.5 for a
+1 um unit, but the regulated first stage carries the gain: 79.9 dB at ff_hot and 10 mV, 87 to
+98 dB elsewhere. With 12 units M6 sinks 1.25 uA at 104 nA a unit, so the replica (now in the
+op-amp beside M6 and MZ) has four M6U and four MRU fed with 400 nA.
+
+At 10 mV input the short M6U lifts the first-stage output by a further 33 to 45 mV beyond its
+current ratio (DIBL and the triode edge), which cuts the gate drive of MZ. k then reaches 56
+at ss_cold, the nulling zero falls near 160 kHz, and the loop crossover at that point moves to
+416 kHz with 120 degrees of margin. This state is sensitive to capacitance on OUT1: 100 fF more
+than the 15 fF estimate left 80 degrees, 150 fF more left 44 degrees, and a 0.22 pF cap_cmim
+there (tried against the fast calibration edges below) left 32 degrees. The drawn core must keep
+OUT1 short.
+
 The plate clamp of w0.3u l1u leaked 5.6 nA at ff_hot from Z onto the first-stage output,
-an input error that changes with OUT. Two minimum nMOS in series leak 0.23 nA.
+an input error that changes with OUT. Two minimum nMOS in series leak 0.23 nA with their full
+off voltage across them. In operation Z stays within 70 mV of VZR, and the operating point at
+ff_hot gives 0.25 pA through the nMOS pair (0.16 uV at the input, 20 samples).
 
 nMOS steering switches of w0.3u l1u put about 40 pA of gate tunnelling each into X or Y
 at 1 V of drive, 0.35 LSB of DNL. The pMOS switches of the present DAC tunnel far less.
@@ -143,3 +163,31 @@ folding node. A 0.22 pF cap_cmim on VCX and on VCY brings the estimate near 70 d
 That sample then ran through, and a run of the first 300 us lost the step in none of 80
 seeds at tt (1 of 80 before). Settling at tt went from 8.84 to 8.44 us and the phase
 margin at 100 mV from 72.1 to 71.8 degrees; the DC gain and noise did not move.
+
+Calibration plate with the short M6 units
+-----------------------------------------
+
+With the short M6U, VZR sits 0.51 V above VSS at ss_cold, and the nMOS clamp then had too
+little gate drive to hold the plate. Z followed OUT up to 1.53 V at VDDA = 1.08 V (row
+plate_headroom, -447 mV). A pair of minimum pMOS beside the nMOS pair, gated by CALB, holds it.
+Its drain junctions leak about 12 pA into Z at ff_hot after calibration, 1.9 uV at the input
+(clamp_leak bench, 20 samples), well below the 20 uV that we allow it.
+
+The short M6U has 0.47 um2 of gate in all against 38 um2 before, so during a decision OUT1 slews
+about ten times faster and OUT falls at 5 to 8 V/us. Cc then pulls 5 to 8 uA out of VZR, and the
+fixed 1 uA source let VZR and the plate fall to -0.135 V at tt. A follower of ten MR units with
+its gate on GZSTACK took the place of the source. The plate then kept 31 mV or more from the rails,
+but the four replica MR diodes tie GZSTACK to VZR and dragged the follower's gate down with it,
+and ngspice lost the step on an OUT edge in 1 of 60 runs (tt, sample 10010, 282 us). The
+follower's gate now has a stack of its own, one MRU over one M6U fed with 100 nA, and a
+0.22 pF cap_cmim. A rerun of that sample to 320 us went through with the plate inside 0.384
+to 0.395 V, and the ff_hot sample that had 31 mV of headroom kept 255 mV.
+
+Local loop bench
+----------------
+
+The local loop bench has two copies of sense_top, one for each side's injection, and both
+were fed from one 250 nA source. Each copy ran at half bias, and at ff_hot with CAL high the
+Y-side loop gain fell below one at low frequency, so no margin could be measured. Each copy
+now has its own bench current, and the worst margin is 78.5 degrees (ss_cold, in operation).
+

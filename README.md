@@ -11,7 +11,7 @@ luzsensetrim is a micropower low-side current-sense amplifier for a battery powe
               +-- INN --+        ^             |                               | DET_EN, DONE, SAT
  SNSN --[S4]--+                  | TRIM[5:0]   +-- 7R -- TAP -- R -- SNSN      |
                                  +---------------------------------------------+
- IBIAS (250 nA) --> bias: cascoded mirrors, DAC unit bias, replica stack --> tail, M7, DAC, MZ gate
+ IBIAS (250 nA) --> bias: cascoded mirrors, DAC unit bias, replica feed --> tail, M7, DAC, replica
 ```
 
 A two-stage Miller op-amp (pMOS input pair, NMOS common-source second stage) is closed in a non-inverting gain of 8 by eight rppd units. Its compensation is a cap_cmim in series with a triode nMOS, MZ, whose gate comes from a replica of the second stage, so R_Z stays a fixed multiple of 1/gm2 and the nulling zero stays in the left half-plane at every corner and input. During calibration S2 and S4 short both inputs to SNSN, the loop opens, MZ is turned off and the free plate of Cc is held at the replica level. The controller then sets one trim bit at a time and reads the output through a two-inverter detector.
@@ -19,40 +19,44 @@ A two-stage Miller op-amp (pMOS input pair, NMOS common-source second stage) is 
 ## Results
 
 All figures below are from the schematic (every block as transistors of the kit, with
-estimated wire loads; no layout is drawn yet). They come from one `signoff run
-signoff/luzsensetrim.toml` (`make check`) on this machine. "3 corners x 20" means the
-row ran at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C) with 20
-fixed-seed mismatch samples each, and the worst sample is given.
+estimated wire loads; no layout is drawn yet), on this machine. Each comes from
+`signoff sim signoff/luzsensetrim.toml BENCH --corner tt,ss_cold,ff_hot` for the bench named,
+with `--samples 10 --seed 1` for full and `--samples 20 --seed 1` for clamp_leak. "3 corners
+x 10" means the row ran at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and
+ff_hot (1.32 V, 105 C) with 10 fixed-seed mismatch samples each (`--samples 10`), and the worst
+sample is given. The sign-off itself runs 20 samples a corner.
 
 | Row | Limit | Figure | Run (bench, corners) | Source |
 |---|---|---|---|---|
-| Gain, typical corner (gain_tt) | 7.92 to 8.08 | 7.9992 | full, tt, no mismatch | schematic |
-| Gain after calibration (gain) | 7.92 to 8.08 | 7.9815 to 8.0278 | full, 3 corners x 20 | schematic |
-| Offset after calibration (offset) | at most 1000 uV | 320.8 uV worst (tt sample 4) | full, 3 corners x 20 | schematic |
-| Offset stretch (offset_stretch) | at most 400 uV | 320.8 uV worst, met | full, 3 corners x 20 | schematic |
-| Offset before calibration, trim at mid-scale | reported | 5.4 to 1292.8 uV | full, 3 corners x 20 | schematic |
-| Clock cycles from EN to DONE (done_cycles) | at most 112 | 102.5 | full, 3 corners x 20 | schematic |
-| Analog supply power at 50 mV, clock stopped (power) | at most 10 uW | 4.27 uW | full, tt, no mismatch | schematic |
-| Phase margin, gain-8 loop, 5 pF (phase_margin) | at least 60 deg | 68.7 deg worst (ff_hot, 100 mV) | loop, 3 corners at 10, 50, 100 mV | schematic |
-| Open-loop DC gain at 50 mV (dc_gain) | at least 70 dB | 87.0 dB worst (ff_hot) | openloop, 3 corners | schematic |
-| Settling to 0.4 mV, 25-75-25 mV steps (settling) | at most 25 us | 10.0 us worst (ff_hot) | step, 3 corners | schematic |
+| Gain, typical corner (gain_tt) | 7.92 to 8.08 | 7.9990 | full, tt, no mismatch | schematic |
+| Gain after calibration (gain) | 7.92 to 8.08 | 7.9647 to 8.0171 | full, 3 corners x 10 | schematic |
+| Offset after calibration (offset) | at most 1000 uV | 343.6 uV worst (ff_hot sample 9) | full, 3 corners x 10 | schematic |
+| Offset stretch (offset_stretch) | at most 400 uV | 343.6 uV worst, met | full, 3 corners x 10 | schematic |
+| Offset before calibration, trim at mid-scale | reported | 16.2 to 1400.2 uV | full, 3 corners x 10 | schematic |
+| Clock cycles from EN to DONE (done_cycles) | at most 112 | 102.5 | full, 3 corners x 10 | schematic |
+| Analog supply power at 50 mV, clock stopped (power) | at most 10 uW | 4.76 uW | full, tt, no mismatch | schematic |
+| Phase margin, gain-8 loop, 5 pF (phase_margin) | at least 60 deg | 74.4 deg worst (ff_hot, 100 mV) | loop, 3 corners at 10, 50, 100 mV | schematic |
+| Open-loop DC gain over 10 to 100 mV (dc_gain) | at least 70 dB | 79.9 dB worst (ff_hot, 10 mV) | openloop, 3 corners at 10, 50, 100 mV | schematic |
+| Settling to 0.4 mV, 25-75-25 mV steps (settling) | at most 25 us | 9.2 us worst (ff_hot) | step, 3 corners | schematic |
 | Input noise at 1 kHz (noise, stretch) | at most 120 nV/rtHz | 140 to 201 nV/rtHz, missed | noise, 3 corners | schematic |
-| R_Z gm2 of MZ and M6 (project row nulling_ratio) | at least 1.5 | 3.40 to 54.4 | loop, 3 corners at 10, 50, 100 mV | schematic |
-| Least VSD of the input pair at 0 V common mode (headroom_ut) | at least 4 U_T | 6.85 U_T worst (ff_hot) | full, 3 corners x 20 | schematic |
-| Cc plate distance from the rails during calibration (plate_headroom) | at least 0 mV | 146.5 mV worst (ff_hot) | full, 3 corners x 20 | schematic |
-| Offset with SNSN 10 mV above VSS, OUT against SNSN (offset_snsn) | at most 1000 uV | 64.0 uV | full, tt, vsnsn = 10 mV | schematic |
+| R_Z gm2 of MZ and M6 (project row nulling_ratio) | at least 1.5 | 3.06 to 55.8 | loop, 3 corners at 10, 50, 100 mV | schematic |
+| Regulated-cascode loop margin (project row local_loop_margin) | at least 60 deg | 78.5 deg worst (ss_cold, in operation) | local_loop, 3 corners, CAL low and high | schematic |
+| Least VSD of the input pair at 0 V common mode (headroom_ut) | at least 4 U_T | 6.81 U_T worst (ff_hot) | full, 3 corners x 10 | schematic |
+| Cc plate distance from the rails during calibration (plate_headroom) | at least 0 mV | 129.3 mV worst (ff_hot) | full, 3 corners x 10 | schematic |
+| Input offset from the open plate clamp's leak (project row clamp_leak_offset) | at most 20 uV | 1.90 uV worst | clamp_leak, ff_hot x 20 | schematic |
+| Offset with SNSN 10 mV above VSS, OUT against SNSN (offset_snsn) | at most 1000 uV | 48.6 uV | full, tt, vsnsn = 10 mV | schematic |
 | EN before IBIAS: DONE and SAT after the first search (late_bias_saturates) | both high | both high | late_bias, tt | schematic |
 | After EN toggles: DONE without SAT (late_bias_retry) | DONE only | DONE only | late_bias, tt | schematic |
-| Offset after the retried calibration (late_bias_offset) | at most 1000 uV | 63.9 uV | late_bias, tt | schematic |
+| Offset after the retried calibration (late_bias_offset) | at most 1000 uV | 48.5 uV | late_bias, tt | schematic |
 
 Rows not built yet (model agreement, logic bench, reset test and flow rows) are listed in
 `signoff/pending` with the parts that carry them. Design failures met on the way are in
 `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
 
 One run of the full bench (1.35 ms of the whole circuit with the calibration logic in
-d_cosim) took 42 s of CPU at tt and 44 to 49 s for sample 1 at each corner, measured with
-`/usr/bin/time` on this machine. The whole `signoff run` (62 full runs, 9 loop, 3 openloop,
-3 step, 3 noise and 1 late_bias run) took about 10 minutes on 8 cores.
+d_cosim) took 69 s of CPU at tt, measured with `/usr/bin/time` on this machine. The whole
+`signoff run` holds 62 full runs, 9 loop, 9 openloop, 6 local_loop, 20 clamp_leak, 3 step,
+3 noise and 1 late_bias run.
 
 ## Ports
 
