@@ -82,8 +82,9 @@ listed in ``signoff/pending``. Project rows named here are in
      - minor
      - The plate is tied to the replica level VZR while CAL is high. That alone let
        Cc drag VZR to -0.17 V at tt and, with a pull-up added, to 1.54 V at ss_cold, so
-       while CAL is high VZR also gets a 1 uA source and a diode of ten M6R units,
-       which keeps its level and stiffens it both ways (doc/failures.rst).
+       while CAL is high VZR also gets a follower of ten MR units and a diode of ten
+       M6U units, which keep its level and stiffen it both ways. The clamp is an nMOS
+       and a pMOS pair, because VZR is too high at ss_cold for nMOS alone.
      - ``full`` bench at every corner and 20 samples: ``plate_max`` and
        ``plate_min`` during calibration, project row ``plate_headroom`` (at least
        0 mV from either rail).
@@ -128,6 +129,15 @@ listed in ``signoff/pending``. Project rows named here are in
      - ``trim_transfer`` bench at every corner (``window_low_uv``,
        ``window_high_uv``), and the signed offsets of the ``full`` bench at every
        corner and 20 samples.
+   * - C2
+     - At 10 mV input OUT is 80 mV and the dense M6 units were in triode. The open-loop
+       gain fell to 69.8 dB at tt and 55.7 dB at ff_hot.
+     - serious
+     - M6 is twelve minimum-length units in weak inversion, whose high threshold keeps
+       the first-stage output at 0.23 V or more for the Y-side cascode. M6R and MZ are
+       rebuilt from the new unit.
+     - ``openloop`` bench at 10, 50 and 100 mV at every corner (locked row
+       ``dc_gain``), with ``loop`` for ``phase_margin`` and ``nulling_ratio``.
    * - C3
      - The 1 nA unit gave an LSB of 269 uV at tt, four times coarser than a raw sigma
        of about 0.5 mV needs.
@@ -135,6 +145,21 @@ listed in ``signoff/pending``. Project rows named here are in
      - The VBD and VBDC references take 31 nA, so a DAC unit carries 0.5 nA. The range
        of 31.5 LSB either side stays above six sigma at -40 C.
      - ``trim_transfer`` bench at every corner (``lsb_uv``), and the offset rows.
+   * - C4
+     - The regulated-cascode loops were never shown stable.
+     - serious
+     - None needed beyond the 0.22 pF caps on VCX and VCY. Each copy of the bench now
+       has its own bench current.
+     - ``local_loop`` bench, Tian's injection at each cascode gate in operation and
+       with CAL high at every corner (project row ``local_loop_margin``, at least 60
+       degrees).
+   * - C5
+     - The replica that sets R_Z sat in the bias block, away from M6 and MZ.
+     - serious
+     - M6R and MR are in the op-amp, to be drawn beside M6 and MZ. The bias block
+       keeps the 400 nA feed and the CAL gating.
+     - ``loop`` bench ``k`` and ``pm_deg`` now, and on the extracted core once it is
+       drawn.
    * - C6
      - A trial that oversteps the null by a fraction of an LSB starts from the rail
        that the previous trial left OUT at, and may not cross the threshold within the
@@ -144,3 +169,10 @@ listed in ``signoff/pending``. Project rows named here are in
        starts every trial from the linear operating point.
      - ``trim_transfer`` bench at every corner (project row ``trim_unsure_zone``, at
        most 0.1 LSB), and the CAL timing in ``tests/test_cosim.py``.
+   * - C7
+     - The open plate clamp leaks between Z and VZR after calibration only.
+     - minor
+     - None needed. In operation Z stays within 70 mV of VZR, and the leak moves the
+       input offset by 1.9 uV at most at ff_hot.
+     - ``clamp_leak`` bench at 20 and 80 mV input from the operating point (project
+       row ``clamp_leak_offset``, at most 20 uV, 20 samples at ff_hot).
