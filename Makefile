@@ -74,6 +74,7 @@ check: test rules signoff
 
 # CROSSINGS AND MISMATCH
 # Both run outside CI. Their figures are recorded in doc/crossings.rst and doc/mismatch.rst.
+# The mismatch run takes the schematic, because a run of the extracted core takes twice as long.
 CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_low,ff_cold_high,sf,fs,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := feedback_ratio cal_switch_ron detector_trip bias_op trim_dac_code loop openloop full
 JOBS ?= 8
@@ -84,7 +85,7 @@ crossings: build layout
 		status=$$?; cat build/crossings.log; exit $$status
 
 mismatch: build layout
-	$(SIGNOFF) sim $(CONFIG) full --corner tt,ss_cold,ff_hot --samples 100 --seed 1 -j $(JOBS) \
+	$(SIGNOFF) sim $(CONFIG) full --corner tt,ss_cold,ff_hot --samples 100 --seed 1 --schematic -j $(JOBS) \
 		--out build/mismatch > build/mismatch.log 2>&1; \
 		status=$$?; cat build/mismatch.log; exit $$status
 

@@ -102,8 +102,9 @@ listed in ``signoff/pending``. Project rows named here are in
      - The replica stack has no room for a cascoded feed at 1.08 V.
      - minor
      - One long pMOS feed.
-     - The crossing run at slow, cold and 1.08 V, which comes with the crossing runs,
-       not built yet.
+     - The ``loop`` bench prints ``vgz_minus_out1_mv``, the drive of MZ over its
+       source, at every corner. It is 334 mV at ss, -40 C and 1.08 V (crossing
+       ss_cold_bcs, ``doc/crossings.rst``) and 86 mV at its least, at ff and 105 C.
    * - M7
      - The trim sign was unstated.
      - minor
@@ -156,10 +157,12 @@ listed in ``signoff/pending``. Project rows named here are in
    * - C5
      - The replica that sets R_Z sat in the bias block, away from M6 and MZ.
      - serious
-     - M6R and MR are in the op-amp, to be drawn beside M6 and MZ. The bias block
-       keeps the 400 nA feed and the CAL gating.
-     - ``loop`` bench ``k`` and ``pm_deg`` now, and on the extracted core once it is
-       drawn.
+     - M6R and MR are in the op-amp and are drawn in the core, M6R pairs among the M6
+       pairs and MR either side of MZ (``doc/layout.rst``). The bias block keeps the
+       400 nA feed and the CAL gating.
+     - ``loop`` bench ``k`` and ``pm_deg`` on the extracted core at every corner and
+       input (``signoff run signoff/luzsensetrim.toml``). ``k`` is taken from node
+       voltages and a copy of Cc, because the extracted netlist renumbers devices.
    * - C6
      - A trial that oversteps the null by a fraction of an LSB starts from the rail
        that the previous trial left OUT at, and may not cross the threshold within the
@@ -176,3 +179,13 @@ listed in ``signoff/pending``. Project rows named here are in
        input offset by 1.9 uV at most at ff_hot.
      - ``clamp_leak`` bench at 20 and 80 mV input from the operating point (project
        row ``clamp_leak_offset``, at most 20 uV, 20 samples at ff_hot).
+   * - C8
+     - The block benches loaded their own tt models and ideal stand-ins, so they could
+       not run at other corners.
+     - minor
+     - Every block bench is a plain deck that takes its corner from signoff, and the
+       DAC bench is fed from the bias block. ``crossings/crossings.toml`` adds the eight
+       crossings of supply, temperature, process and passives to the project's
+       configuration, with rows of each block's own targets.
+     - ``make crossings``, recorded in ``doc/crossings.rst``. Every block row is met
+       there.
