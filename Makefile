@@ -29,10 +29,10 @@ $(COSIM): $(RTL)
 $(OPEN_LOOP): cells/sense_top.spice tools/open_loop_netlist.py
 	$(PYTHON) tools/open_loop_netlist.py $< $@
 
-$(LOCAL_LOOP): cells/opamp.spice cells/core.spice cells/sense_top.spice tools/local_loop_netlist.py
+$(LOCAL_LOOP): cells/opamp.spice cells/core.spice cells/sense_top.spice tools/local_loop_netlist.py tools/subcircuits.py
 	$(PYTHON) tools/local_loop_netlist.py cells $@
 
-$(TRIM_TRANSFER): cells/opamp.spice cells/core.spice cells/sense_top.spice tools/trim_transfer_netlist.py
+$(TRIM_TRANSFER): cells/opamp.spice cells/core.spice cells/sense_top.spice tools/trim_transfer_netlist.py tools/subcircuits.py
 	$(PYTHON) tools/trim_transfer_netlist.py cells $@
 
 # The benches include the committed benches/supply_ramp.spice; this copy is made fresh so that

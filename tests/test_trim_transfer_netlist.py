@@ -55,3 +55,10 @@ def test_missing_device_or_subcircuit_fails():
         trim_transfer_netlist.trim_transfer(OPAMP, CORE.replace("opamp\n", "amp\n"), TOP)
     with pytest.raises(SystemExit):
         trim_transfer_netlist.trim_transfer(OPAMP, "", TOP)
+
+
+def test_missing_level_and_existing_gate_port_fail():
+    with pytest.raises(SystemExit):
+        trim_transfer_netlist.trim_transfer(OPAMP, CORE.replace("core", "kernel"), TOP)
+    with pytest.raises(SystemExit):
+        trim_transfer_netlist.trim_transfer(OPAMP.replace("INN OUT\n", "INN OUT INP_G\n", 1), CORE, TOP)
