@@ -157,3 +157,10 @@ The wiring on the nodes that set the poles is larger than the schematic's old es
 The same bench on the schematic
 (``signoff sim signoff/core.toml core_openloop --schematic --corner tt,ss_cold,ff_hot``)
 gave 0.2 to 0.4 dB less at every point (worst 79.7 dB at ff_hot and 10 mV).
+
+The models configuration, ``signoff/luzsensetrim.toml``, lists the core as a cell with
+this layout, so every bench there that instantiates ``core`` simulates the extracted
+netlist. The loop and full benches probe OUT1, Z and COMMON, which are nets of the core
+so that they keep their names in the extracted netlist. Three benches need device
+currents or a cut inside the op-amp and run on generated schematic copies instead
+(``local_loop``, ``trim_transfer`` and ``clamp_leak``).
