@@ -61,7 +61,10 @@ All figures below come from ``make crossings``, that is
 mismatch. The loop, openloop and full benches simulate the extracted core (the layout of
 ``layout/core.py``) with the other blocks as schematics. The block benches simulate
 schematics only. We ran the benches in three groups with the same command and
-``--out build/crossings_*``, and each group is named below.
+``--out build/crossings_*``, and each group is named below. Group ``crossings_a`` ran
+before the last change to the bias block, which gave the VZR follower its own gate
+stack. That follower is off in operation and does not feed VBD or VBDC, so it bears on
+none of that group's figures, and the group was not run again.
 
 Nothing failed at a crossing, so no block needed mending. One row was replaced while the
 runs were made, and the reason is given under the trim DAC.
@@ -69,7 +72,7 @@ runs were made, and the reason is given under the trim DAC.
 Amplifier in its loop
 ---------------------
 
-Group ``crossings_c``: the ``loop`` and ``openloop`` benches at 10, 50 and 100 mV input.
+Group ``crossings_a``: the ``loop`` and ``openloop`` benches at 10, 50 and 100 mV input.
 The phase margin and k are the least of the three inputs, and VGZ - OUT1 is the drive of
 MZ over its source at 10 mV, where it is least.
 
@@ -130,12 +133,88 @@ the low thresholds still leave 86 mV.
 Whole circuit
 -------------
 
-FULL_SECTION
+Group ``crossings_b``: the ``full`` bench, the whole circuit with its calibration at 20
+and 80 mV input, without mismatch. The offset is the trimmed input offset, signed, and the
+headroom rows are those of the project's configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Offset, raw / trimmed (uV)
+     - Code
+     - Gain
+     - Power (uW)
+     - Pair VSD (U_T)
+     - Plate headroom (mV)
+   * - ss_cold_high
+     - 30.1 / 18.6
+     - 32
+     - 7.99907
+     - 5.16
+     - 10.90
+     - 445.2
+   * - ff_hot_low
+     - 104.3 / -85.4
+     - 33
+     - 7.99763
+     - 4.25
+     - 6.05
+     - 213.8
+   * - ss_hot_low
+     - -44.9 / -47.0
+     - 32
+     - 7.99858
+     - 4.16
+     - 6.39
+     - 343.8
+   * - ff_cold_high
+     - 123.9 / 17.5
+     - 33
+     - 7.99907
+     - 5.29
+     - 10.43
+     - 294.3
+   * - sf
+     - 40.9 / 39.5
+     - 32
+     - 7.99880
+     - 4.70
+     - 6.57
+     - 368.1
+   * - fs
+     - 26.7 / 23.2
+     - 32
+     - 7.99893
+     - 4.69
+     - 9.81
+     - 309.2
+   * - ss_cold_bcs
+     - -46.5 / -54.8
+     - 32
+     - 7.99854
+     - 4.19
+     - 9.47
+     - 417.4
+   * - ff_hot_wcs
+     - 180.9 / -10.1
+     - 33
+     - 7.99829
+     - 5.24
+     - 6.95
+     - 214.1
+
+Every crossing ended its search with DONE and without SAT in 102.5 clock cycles, and every
+row of the full bench is met: offset at most 1000 uV (and the 400 uV stretch), gain 7.92
+to 8.08, power at most 10 uW, pair VSD at least 4 U_T and plate headroom above 0 mV. The
+group also ran the bench with SNSN 10 mV above VSS at four crossings; we stopped it before
+the other four, because that case is a board condition that the project checks at tt only,
+and its figures are not recorded here.
 
 Trim DAC and bias
 -----------------
 
-Group ``crossings_c`` for the DAC and ``crossings_b`` for the bias block. The DAC bench
+Group ``crossings_a`` for the DAC and ``crossings_bias`` for the bias block. The DAC bench
 (``benches/block/trim_dac_code.sp``) sweeps all 64 codes with the DAC fed from the bias
 block and X and Y held at the folding-node level.
 
@@ -147,7 +226,46 @@ block and X and Y held at the folding-node level.
      - Largest step error (LSB)
      - Code 32 with CAL high (units)
      - Step when CAL falls (units)
-DAC_ROWS
+   * - ss_cold_high
+     - 0.475
+     - 0.000
+     - 0.497
+     - 1.007
+   * - ff_hot_low
+     - 0.568
+     - 0.042
+     - 0.404
+     - 1.108
+   * - ss_hot_low
+     - 0.519
+     - 0.030
+     - 0.457
+     - 1.088
+   * - ff_cold_high
+     - 0.485
+     - 0.001
+     - 0.496
+     - 1.007
+   * - sf
+     - 0.488
+     - 0.000
+     - 0.496
+     - 1.008
+   * - fs
+     - 0.492
+     - 0.000
+     - 0.496
+     - 1.007
+   * - ss_cold_bcs
+     - 0.475
+     - 0.000
+     - 0.497
+     - 1.007
+   * - ff_hot_wcs
+     - 0.576
+     - 0.047
+     - 0.391
+     - 1.123
 
 The unit rises to 0.58 nA at ff and 105 C, where the VBD diodes sit below the unit's VSD.
 That scales the LSB and nothing else. The step of the half unit when CAL falls, which
@@ -159,7 +277,12 @@ the search removes with the rest of the offset, so it does not move the window. 
 was replaced by dac_half_step, which measures what centres the window. The worst step,
 1.12 units at ff_hot_wcs, shifts the window by 0.06 LSB.
 
-BIAS_SECTION
+The bias block's operating point (group ``crossings_bias``, ``benches/block/bias_op.sp``)
+gives a DAC unit of 0.46 to 0.57 nA through its VBD reference (row bias_dac_unit, 0.4 to
+0.6 nA) and 0.140 to 0.215 V across a DAC unit under its cascode (row bias_unit_headroom,
+at least 0.1 V), both at their least at ss and -40 C. MZ measures 185 to 266 kOhm, and
+VGZ sits 132 to 374 mV above VZR. The bias block draws 0.87 to 0.90 uA of VDDA in
+operation.
 
 Calibration switches, divider and detector
 ------------------------------------------
