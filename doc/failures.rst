@@ -245,3 +245,26 @@ were fed from one 250 nA source. Each copy ran at half bias, and at ff_hot with 
 Y-side loop gain fell below one at low frequency, so no margin could be measured. Each copy
 now has its own bench current, and the worst margin is 78.5 degrees (ss_cold, in operation).
 
+
+Benches on the extracted core
+-----------------------------
+
+Once the core was simulated from its layout, the loop bench stopped with "no such vector".
+It read R_Z gm2 from device operating points, and the extracted netlist renumbers its
+devices, and it probed OUT1 and Z inside the op-amp instance, which the flat extracted
+netlist names xamp_out1 and xamp_z. The bench now takes gm2 from OUT1's response to a
+current into OUT in closed loop, and R_Z from the voltages across the Cc branch with a
+copy of Cc outside the loop for its value at the corner. At tt this gave k = 30.1 and
+3.45 at 10 and 100 mV against 29.7 and 3.40 from the device operating points (schematic,
+before the output stage changed). OUT1, Z and COMMON are now nets of the core, passed
+through ports of the op-amp, so one probe name serves the schematic and the extracted
+netlist.
+
+The local loop, trim-transfer and clamp leak benches instantiate copies of the core that
+our generators write, and they stopped with "unknown subckt: trim_dac" once trim_dac left
+the configuration's cells. They include cells/trim_dac.spice themselves now. The clamp
+leak bench reads device currents, so it runs on the trim-transfer copy with the input
+gate joined.
+
+One run of the full bench on the extracted core takes about 3.3 minutes of CPU at tt,
+twice the schematic's time. The 100-sample mismatch runs therefore use the schematic.
