@@ -18,79 +18,99 @@ A two-stage Miller op-amp (pMOS input pair, NMOS common-source second stage) is 
 
 ## Results
 
-All figures below are from the schematic (every block as transistors of the kit, with
-estimated wire loads, before the core was drawn). They come from one `signoff run
-signoff/luzsensetrim.toml` (`make check`) on this machine. "3 corners x 20" means the
-row ran at tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C) with 20
-fixed-seed mismatch samples each, and the worst sample is given.
+The core (op-amp with MZ, Cc and its replica, and the trim DAC) is drawn, and the
+sign-off configuration simulates it from its extracted netlist (Magic, capacitance only)
+with the other blocks as schematics. The table gives each row from two runs:
 
-| Row | Limit | Figure | Run (bench, corners) | Source |
+- Extracted: `make check` in `.ci/run` on a clean clone of commit 5f77be6
+  (`signoff run signoff/luzsensetrim.toml`), at tt (1.2 V, 27 C), ss_cold (1.08 V,
+  -40 C) and ff_hot (1.32 V, 105 C). "x 20" marks rows with 20 fixed-seed mismatch
+  samples at each corner, and the worst sample is given.
+- Schematic: `signoff sim signoff/luzsensetrim.toml full loop openloop step noise
+  late_bias --schematic --corner tt,ss_cold,ff_hot --samples 0`, the same decks with the
+  core as its schematic and without mismatch. Rows with mismatch on the schematic are in
+  `doc/mismatch.rst`.
+
+The local_loop, clamp_leak and trim_transfer benches break or probe the op-amp inside a
+copy of the core that our generators write from the schematic, so their figures are
+schematic figures in both runs.
+
+| Row | Limit | Schematic | Extracted | Bench |
 |---|---|---|---|---|
-| Gain, typical corner (gain_tt) | 7.92 to 8.08 | 7.9991 | full, tt, no mismatch | schematic |
-| Gain after calibration (gain) | 7.92 to 8.08 | 7.9675 to 8.0146 | full, 3 corners x 20 | schematic |
-| Offset after calibration (offset) | at most 1000 uV | 131.4 uV worst (ff_hot sample 14) | full, 3 corners x 20 | schematic |
-| Offset stretch (offset_stretch) | at most 400 uV | 131.4 uV worst, met | full, 3 corners x 20 | schematic |
-| Offset before calibration, trim at mid-scale | reported | 13.7 to 1967 uV | full, 3 corners x 20 | schematic |
-| Clock cycles from EN to DONE (done_cycles) | at most 112 | 102.5 | full, 3 corners x 20 | schematic |
-| Analog supply power at 50 mV, clock stopped (power) | at most 10 uW | 4.20 uW (4.69 uW at ff_hot) | full, 3 corners, no mismatch | schematic |
-| Phase margin, gain-8 loop, 5 pF (phase_margin) | at least 60 deg | 69.2 deg worst (ff_hot, 100 mV) | loop, 3 corners at 10, 50, 100 mV | schematic |
-| Open-loop DC gain at 50 mV (dc_gain) | at least 70 dB | 87.0 dB worst (ff_hot) | openloop, 3 corners | schematic |
-| Settling to 0.4 mV, 25-75-25 mV steps (settling) | at most 25 us | 10.0 us worst (ff_hot) | step, 3 corners | schematic |
-| Input noise at 1 kHz (noise, stretch) | at most 120 nV/rtHz | 143 to 204 nV/rtHz, missed | noise, 3 corners | schematic |
-| R_Z gm2 of MZ and M6 (project row nulling_ratio) | at least 1.5 | 3.40 to 53.7 | loop, 3 corners at 10, 50, 100 mV | schematic |
-| Least VSD of the input pair at 0 V common mode (headroom_ut) | at least 4 U_T | 6.82 U_T worst (ff_hot) | full, 3 corners x 20 | schematic |
-| Cc plate distance from the rails during calibration (plate_headroom) | at least 0 mV | 138.5 mV worst (ff_hot) | full, 3 corners x 20 | schematic |
-| Offset with SNSN 10 mV above VSS, OUT against SNSN (offset_snsn) | at most 1000 uV | 52.3 uV | full, tt, vsnsn = 10 mV | schematic |
-| EN before IBIAS: DONE and SAT after the first search (late_bias_saturates) | both high | both high | late_bias, tt | schematic |
-| After EN toggles: DONE without SAT (late_bias_retry) | DONE only | DONE only | late_bias, tt | schematic |
-| Offset after the retried calibration (late_bias_offset) | at most 1000 uV | 52.2 uV | late_bias, tt | schematic |
-| Widest distance of a calibrated code edge from its static null (project row trim_unsure_zone) | at most 0.1 LSB | 0.059 LSB worst (tt) | trim_transfer, 3 corners | schematic |
+| Gain, typical corner (gain_tt) | 7.92 to 8.08 | 7.99881 | 7.99885 | full, tt |
+| Gain after calibration (gain) | 7.92 to 8.08 | 7.99805 to 7.99881 | 7.9824 to 8.0187, x 20 | full |
+| Offset after calibration (offset) | at most 1000 uV | 54.9 uV worst (ss_cold) | 105.5 uV worst (ff_hot sample 12), x 20 | full |
+| Offset stretch (offset_stretch) | at most 400 uV | met, as above | met, 105.5 uV | full |
+| Offset before calibration, trim at mid-scale | reported | 33.4 to 185.1 uV | 17.2 to 1286.1 uV, x 20 | full |
+| Clock cycles from EN to DONE (done_cycles) | at most 112 | 102.5 | 102.5, x 20 | full |
+| Analog supply power at 50 mV, clock stopped (power) | at most 10 uW | 4.69 uW (5.24 uW at ff_hot) | 4.69 uW | full, tt |
+| Phase margin, gain-8 loop, 5 pF (phase_margin) | at least 60 deg | 75.6 deg worst (ff_hot, 100 mV) | 73.9 deg worst (ff_hot, 100 mV) | loop at 10, 50, 100 mV |
+| Open-loop DC gain (dc_gain) | at least 70 dB | 79.7 dB worst (ff_hot, 10 mV) | 79.9 dB worst (ff_hot, 10 mV) | openloop at 10, 50, 100 mV |
+| Settling to 0.4 mV, 25-75-25 mV steps (settling) | at most 25 us | 9.18 us worst (ff_hot) | 9.08 us worst (tt) | step |
+| Input noise at 1 kHz (noise, stretch) | at most 120 nV/rtHz | 142.8 to 204.2 nV/rtHz, missed | 143.7 to 204.9 nV/rtHz, missed | noise |
+| R_Z gm2 of MZ and M6 (project row nulling_ratio) | at least 1.5 | 3.08 to 55.9 | 3.18 to 57.4 | loop at 10, 50, 100 mV |
+| Least VSD of the input pair at 0 V common mode (headroom_ut) | at least 4 U_T | 6.95 U_T worst (ff_hot) | 6.87 U_T worst (ff_hot), x 20 | full |
+| Cc plate distance from the rails during calibration (plate_headroom) | at least 0 mV | 218.0 mV worst (ff_hot) | 200.9 mV worst (ff_hot), x 20 | full |
+| Offset with SNSN 10 mV above VSS, OUT against SNSN (offset_snsn) | at most 1000 uV | 33.3 uV at tt | 29.7 uV | full, tt |
+| EN before IBIAS: DONE and SAT after the first search (late_bias_saturates) | both high | both high | both high | late_bias, tt |
+| After EN toggles: DONE without SAT (late_bias_retry) | DONE only | DONE only | DONE only | late_bias, tt |
+| Offset after the retried calibration (late_bias_offset) | at most 1000 uV | 33.2 uV at tt | 29.6 uV | late_bias, tt |
+| Regulated-cascode loop margin (project row local_loop_margin) | at least 60 deg | 82.8 deg worst (ff_hot, in operation) | schematic copy | local_loop, CAL low and high |
+| Offset left by the open plate clamp (project row clamp_leak_offset) | at most 20 uV | 1.98 uV worst, 20 samples | schematic copy | clamp_leak, ff_hot |
+| Calibrated code edge from its static null (project row trim_unsure_zone) | at most 0.1 LSB | 0.012 LSB | schematic copy | trim_transfer |
+| Open-loop DC gain of the core alone (core_dc_gain, `signoff/core.toml`) | at least 70 dB | 79.7 dB worst | 79.9 dB worst (ff_hot, 10 mV) | core_openloop |
+
+The schematic run applied gain_tt and power at every corner because its corners were
+named on the command line. Its figures at tt are the ones to compare.
+
+The noise stretch row gates nothing and stays missed (`signoff/pending`). Rows not built
+yet (model agreement, logic bench, reset test and flow rows) are listed in
+`signoff/pending` with the parts that carry them. Design failures met on the way are in
+`doc/failures.rst`, the design reviews in `doc/design_review.rst`, the crossing runs in
+`doc/crossings.rst`, the 100-sample mismatch runs in `doc/mismatch.rst` and the layout in
+`doc/layout.rst`.
 
 ### Trim window
 
-The trim_transfer bench cuts the gate of the INP device from INP (`tools/trim_transfer_netlist.py` writes that copy of `sense_top`) and puts a voltage source between them. With the code forced and CAL high, a DC sweep of the source finds the static null of codes 33, 34 and 35, where DET trips. The bench then runs seven calibrations at each of those code edges, bisecting the source on the calibrated code, and takes the trimmed offset after each from the outputs at 20 and 80 mV. The LSB is the spacing of the nulls. The unsure zone of an edge spans its static null and the two offsets that bracket the calibrated edge, so it shows how much of a decision is left to settling. The figures come from `signoff sim signoff/luzsensetrim.toml trim_transfer --corner CORNER --samples 0` on the schematic, without mismatch.
+The trim_transfer bench cuts the gate of the INP device from INP
+(`tools/trim_transfer_netlist.py` writes that copy of `sense_top`) and puts a voltage
+source between them. With the code forced and CAL high, a DC sweep of the source finds
+the static null of codes 33, 34 and 35, where DET trips. The bench then runs seven
+calibrations at each of those code edges, bisecting the source on the calibrated code,
+and takes the trimmed offset after each from the outputs at 20 and 80 mV. The LSB is the
+spacing of the nulls. The unsure zone of an edge spans its static null and the two
+offsets that bracket the calibrated edge. From the run of `make check` above:
 
 | Corner | LSB | Trimmed offset, least to greatest | Window width | Widest unsure zone |
 |---|---|---|---|---|
-| tt | 131.5 uV | -78.1 to +52.5 uV | 0.993 LSB | 7.7 uV, 0.059 LSB |
-| ss_cold | 102.0 uV | -59.9 to +41.1 uV | 0.990 LSB | 3.6 uV, 0.035 LSB |
-| ff_hot | 189.5 uV | -132.9 to +55.9 uV | 0.996 LSB | 8.9 uV, 0.047 LSB |
+| tt | 131.5 uV | -73.9 to +57.1 uV | 0.996 LSB | 1.54 uV, 0.012 LSB |
+| ss_cold | 102.5 uV | -61.6 to +39.6 uV | 0.987 LSB | 1.20 uV, 0.012 LSB |
+| ff_hot | 189.5 uV | -114.7 to +74.3 uV | 0.997 LSB | 2.22 uV, 0.012 LSB |
 
-The same bench at tt with each decision starting from where the last one left OUT gave -108.7 to +89.1 uV (1.50 LSB) and an unsure zone of 38.5 uV (0.293 LSB). Each decision now starts with two cycles in closed loop (`doc/failures.rst`). With the first circuit's 1 nA unit and fixed half unit, the trimmed offset ran from -10 to +290 uV at tt with an LSB of 269 uV.
+Every edge now falls within the last bisection step, so 0.012 LSB is the bench's
+resolution and the zone is at most that. With the first circuit's 1 nA unit and fixed
+half unit the trimmed offset ran from -10 to +290 uV at tt with an LSB of 269 uV, and
+with each decision starting from where the last one left OUT the unsure zone was
+0.29 LSB (`doc/failures.rst`).
 
-The signed trimmed offsets of the full bench (`signoff sim signoff/luzsensetrim.toml full --corner tt,ss_cold,ff_hot --samples 20 --seed 1`) lie on both sides of zero at every corner:
-
-| Corner | Least | Greatest | Mean | Below zero |
-|---|---|---|---|---|
-| tt | -80.6 uV | +46.3 uV | -4.2 uV | 8 of 20 |
-| ss_cold | -58.5 uV | +39.0 uV | -8.0 uV | 10 of 20 |
-| ff_hot | -131.4 uV | +29.0 uV | -70.2 uV | 18 of 20 |
-
-At ff_hot the window sits about 40 uV below zero in the trim_transfer bench, and the samples lean further the same way. The window is still one LSB wide there, so the shift is an error that calibration does not see, not quantisation. Its source has not been isolated. The leak of the open plate clamp (design review C7, about 50 uV at ff_hot by estimate) acts only after calibration and is one candidate.
-
-Rows not built yet (model agreement, logic bench, reset test and flow rows) are listed in
-`signoff/pending` with the parts that carry them. Design failures met on the way are in
-`doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
+### Run time
 
 One run of the full bench (1.35 ms of the whole circuit with the calibration logic in
-d_cosim) took 42 s of CPU at tt and 44 to 49 s for sample 1 at each corner, measured with
-`/usr/bin/time` on this machine before each decision began in closed loop. The closed-loop
-start adds about a fifth: the same tt deck took 111 s with the former controller and 133 s
-with the present one, run side by side on a busier machine. One trim_transfer run takes
-about 6 minutes. The whole `signoff run` (62 full runs, 9 loop, 3 openloop,
-3 step, 3 noise and 1 late_bias run) took about 10 minutes on 8 cores before these two
-changes. It has not been timed since, and it now adds three trim_transfer runs.
+d_cosim) takes about 3.3 minutes of CPU at tt on the extracted core, twice the
+schematic's. The whole of `.ci/run` above took 71 minutes on this machine's 8 cores while
+other simulations shared them (328 minutes of CPU), most of it the 62 full runs and the
+three trim_transfer runs.
 
 ## Layout
 
-The drawn core (op-amp, nulling transistor, Cc and trim DAC) is written by `layout/core.py`
-with gdstk (`make layout`, `build/gds/core.gds`) and judged in its own configuration,
-`signoff/core.toml`. It is DRC clean in the kit's KLayout deck and matches its schematic in
-LVS. The drawing, the matching and the figures of the extracted core are in
-`doc/layout.rst`. On the extracted core its open-loop DC gain is 79.9 dB or more over
-10 to 100 mV input at all three corners (row core_dc_gain, `signoff run signoff/core.toml`).
-Since the core is drawn, the opamp and trim_dac schematics no longer carry estimated wire
-loads, and the results above have not been rerun without them.
+The drawn core is written by `layout/core.py` with gdstk (`make layout`,
+`build/gds/core.gds`) and judged in its own configuration, `signoff/core.toml`, which
+runs DRC in the kit's KLayout deck, LVS, extraction and the row core_dc_gain at every
+corner on the extracted core. `make rules` measures LU.b and the wide-metal spacings with
+our own script. The drawing, the matching and the figures of the extracted core are in
+`doc/layout.rst`.
+
+![core layout](doc/core_layout.png)
 
 ## Ports
 
@@ -124,7 +144,7 @@ CI runs `.ci/run`, which checks that the tools are present, calls `make check` (
 
 The project needs the `signoff` command, which is this project's sign-off. It runs every bench at the typical, slow-cold and fast-hot corners (with fixed-seed mismatch samples where matching matters) and holds each figure to the specification's limits in `signoff/luzsensetrim.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which CI prints.
 
-Tools used: ngspice 45 with d_cosim, Verilator with g++, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3 with numpy, pytest and gdstk, KLayout (its Python module for `make png`), and `signoff`. `make gmid` redraws the gm/ID tables (it also needs matplotlib).
+Tools used: ngspice 45 with d_cosim, Verilator with g++, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3 with numpy, pytest and gdstk, KLayout, Magic and Netgen (which `signoff` runs for DRC, LVS and extraction; KLayout's Python module also draws `make png`), and `signoff`. `make crossings` and `make mismatch` run the longer records of `doc/crossings.rst` and `doc/mismatch.rst` outside CI. `make gmid` redraws the gm/ID tables (it also needs matplotlib).
 
 ## Layout of the repository
 
@@ -136,6 +156,7 @@ Tools used: ngspice 45 with d_cosim, Verilator with g++, the IHP SG13G2 kit in `
 | `luzsensetrim/` | the measurements that the benches' post scripts use |
 | `sizing/` | the gm/ID sweep deck and its plot |
 | `layout/` | `core.py`, the gdstk script that draws the core |
-| `tools/` | `open_loop_netlist.py`, which writes the loop benches' copy of `sense_top` with its loop broken, `trim_transfer_netlist.py`, which writes the trim-transfer bench's copy with the gate of the INP device cut from INP, `local_loop_netlist.py`, which writes the copies with one regulated cascode's loop broken, `supply_ramp.py`, which writes `benches/supply_ramp.spice`, `layout_rules.py`, which measures LU.b and the wide-metal spacings on a GDS, and `layout_png.py`, which draws the layout's picture |
+| `tools/` | `open_loop_netlist.py`, which writes the loop benches' copy of `sense_top` with its loop broken, `trim_transfer_netlist.py`, which writes the trim-transfer bench's copy with the gate of the INP device cut from INP, `local_loop_netlist.py`, which writes the copies with one regulated cascode's loop broken, `subcircuits.py`, which the last two share, `supply_ramp.py`, which writes `benches/supply_ramp.spice`, `layout_rules.py`, which measures LU.b and the wide-metal spacings on a GDS, and `layout_png.py`, which draws the layout's picture |
 | `tests/` | unit tests, with their own decks in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures and recorded runs |
+| `crossings/` | the configuration of the crossing runs (`make crossings`), which includes the project's own |
+| `doc/` | design review, design failures, layout notes and recorded runs (crossings, mismatch) |
