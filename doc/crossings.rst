@@ -61,10 +61,7 @@ All figures below come from ``make crossings``, that is
 mismatch. The loop, openloop and full benches simulate the extracted core (the layout of
 ``layout/core.py``) with the other blocks as schematics. The block benches simulate
 schematics only. We ran the benches in three groups with the same command and
-``--out build/crossings_*``, and each group is named below. Group ``crossings_a`` ran
-before the last change to the bias block, which gave the VZR follower its own gate
-stack. That follower is off in operation and does not feed VBD or VBDC, so it bears on
-none of that group's figures, and the group was not run again.
+``--out build/crossings_*``, and each group is named below.
 
 Nothing failed at a crossing, so no block needed mending. One row was replaced while the
 runs were made, and the reason is given under the trim DAC.
@@ -72,7 +69,7 @@ runs were made, and the reason is given under the trim DAC.
 Amplifier in its loop
 ---------------------
 
-Group ``crossings_a``: the ``loop`` and ``openloop`` benches at 10, 50 and 100 mV input.
+Group ``crossings_c``: the ``loop`` and ``openloop`` benches at 10, 50 and 100 mV input.
 The phase margin and k are the least of the three inputs, and VGZ - OUT1 is the drive of
 MZ over its source at 10 mV, where it is least.
 
@@ -91,7 +88,7 @@ MZ over its source at 10 mV, where it is least.
      - 334.3
    * - ff_hot_low
      - 73.8
-     - 3.10
+     - 3.09
      - 78.9 / 88.3 / 87.2
      - 86.6
    * - ss_hot_low
@@ -214,7 +211,7 @@ and its figures are not recorded here.
 Trim DAC and bias
 -----------------
 
-Group ``crossings_a`` for the DAC and ``crossings_bias`` for the bias block. The DAC bench
+Group ``crossings_c`` for the DAC and ``crossings_bias`` for the bias block. The DAC bench
 (``benches/block/trim_dac_code.sp``) sweeps all 64 codes with the DAC fed from the bias
 block and X and Y held at the folding-node level.
 
