@@ -60,7 +60,7 @@ All figures below come from ``make crossings``, that is
 ``signoff sim crossings/crossings.toml BENCHES --corner CROSSINGS --samples 0``, without
 mismatch. The loop, openloop and full benches simulate the extracted core (the layout of
 ``layout/core.py``) with the other blocks as schematics. The block benches simulate
-schematics only. We ran the benches in three groups with the same command and
+schematics only. We ran the benches in four groups with the same command and
 ``--out build/crossings_*``, and each group is named below.
 
 Nothing failed at a crossing, so no block needed mending. One row was replaced while the
