@@ -103,6 +103,6 @@ corner, with means within a fifth of an LSB of zero, as the half unit steered by
 intends. Every sample kept the input pair's VSD above 4 U_T and the plate of Cc inside the
 rails during calibration.
 
-The gain spread, 7.966 to 8.037 with a sigma of about 0.013, comes from the mismatch of
-the eight rppd units of the divider and is the same at every corner. It stays inside the
-7.92 to 8.08 of the gain row.
+The gain spread, 7.966 to 8.037 with a sigma of about 0.013, is the same at every corner,
+as a spread set by the matching of the divider's eight rppd units would be (we did not
+separate it by block). It stays inside the 7.92 to 8.08 of the gain row.
