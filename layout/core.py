@@ -759,18 +759,20 @@ def pair_island(width, length, drain, gate, source="VSS"):
 
 def nmos_lines():
     w6, l6 = width_of("xm6"), length_of("xm6")
+    w6r, l6r = width_of("xm6r"), length_of("xm6r")
     wz, lz = width_of("xmz"), length_of("xmz")
+    wr, lr = width_of("xmr"), length_of("xmr")
     small = width_of("xmcaln1"), length_of("xmcaln1")
 
     # M6R pairs sit among the M6 pairs on islands of one shape, with centroids on the line's axis
     second_stage = [Seg(w6, l6, ["VSS"] * 3, ["-", "-"])]
     for unit in "MMRMMRMM":
-        second_stage.append(pair_island(w6, l6, "OUT", "OUT1") if unit == "M" else pair_island(w6, l6, "VZR", "VZR"))
+        second_stage.append(pair_island(w6, l6, "OUT", "OUT1") if unit == "M" else pair_island(w6r, l6r, "VZR", "VZR"))
     second_stage.append(Seg(w6, l6, ["VSS"] * 3, ["-", "-"]))
 
     # MZ between the two MR pairs, at the end of the block that faces Cc
-    nulling = [pair_island(wz, lz, "GZSTACK", "GZSTACK", "VZR"), Seg(wz, lz, ["Z", "OUT1", "Z"], ["VGZ", "VGZ"]),
-               pair_island(wz, lz, "GZSTACK", "GZSTACK", "VZR")]
+    nulling = [pair_island(wr, lr, "GZSTACK", "GZSTACK", "VZR"), Seg(wz, lz, ["Z", "OUT1", "Z"], ["VGZ", "VGZ"]),
+               pair_island(wr, lr, "GZSTACK", "GZSTACK", "VZR")]
 
     inverters = []
     for bit in BITS:
