@@ -8,7 +8,7 @@ OPEN_LOOP := build/bench/sense_open.spice
 LOCAL_LOOP := build/bench/sense_local.spice
 TRIM_TRANSFER := build/bench/sense_trim.spice
 
-.PHONY: all build layout png rules check test signoff gmid crossings mismatch clean
+.PHONY: all build layout png rules check test signoff gmid crossings mismatch curves clean
 
 all: build
 	$(SIGNOFF) sim $(CONFIG) full --corner tt --samples 0
@@ -88,6 +88,22 @@ mismatch: build layout
 	$(SIGNOFF) sim $(CONFIG) full --corner tt,ss_cold,ff_hot --samples 100 --seed 1 --schematic -j $(JOBS) \
 		--out build/mismatch > build/mismatch.log 2>&1; \
 		status=$$?; cat build/mismatch.log; exit $$status
+
+# DATASHEET CURVES
+# Outside CI. The loop comparison of the tracking MZ with a fixed resistor runs on the schematic,
+# because the fixed-resistor copy is written from it.
+FIXED_RZ := build/bench/sense_fixed_rz.spice
+
+$(FIXED_RZ): cells/opamp.spice cells/core.spice cells/sense_top.spice tools/fixed_nulling_netlist.py tools/open_loop_netlist.py tools/subcircuits.py
+	$(PYTHON) tools/fixed_nulling_netlist.py cells $@
+
+curves: build layout $(FIXED_RZ) $(DEPS)
+	$(SIGNOFF) sim curves/curves.toml openloop_curve step trim_curve --corner tt,ss_cold,ff_hot --samples 0 \
+		-j $(JOBS) --out build/curves > build/curves.log 2>&1 || { cat build/curves.log; exit 1; }
+	$(SIGNOFF) sim curves/curves.toml loop loop_fixed_rz --schematic --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.01,0.05,0.1 \
+		-j $(JOBS) --out build/curves_schematic > build/curves_schematic.log 2>&1 || { cat build/curves_schematic.log; exit 1; }
+	cat build/curves.log build/curves_schematic.log
+	$(PYTHON) tools/curves.py build doc
 
 # gm/ID and intrinsic-gain tables for sizing, tt and 27 C
 gmid:

@@ -3,8 +3,6 @@ luzsensetrim regulated-cascode loops, loop gain by Tian's double injection at ea
 .param cal=0
 .param vin=0.05
 
-.include cells/core.spice
-.include cells/sense_top.spice
 .include cells/trim_dac.spice
 .include build/bench/sense_local.spice
 

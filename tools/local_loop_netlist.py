@@ -10,29 +10,10 @@ schematic as drawn.
 import sys
 from pathlib import Path
 
-from subcircuits import core_levels, cut_gate
+from subcircuits import core_levels, cut_gate, renamed
 
 SIDES = {"x": ("xmcasx", "VCX"), "y": ("xmcasy", "VCY")}
 EXTRA_PORTS = ["LOOP_DRIVE", "LOOP_GATE"]
-
-
-def renamed(lines, name, new_name, extra_ports, child=None, new_child=None):
-    """Rename a subcircuit, add ports, and point its one instance of child at new_child."""
-    out = []
-    instances = 0
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            line = " ".join([words[0], new_name] + words[2:] + extra_ports)
-        elif words and words[0].lower() == ".ends":
-            line = f".ends {new_name}"
-        elif child and words and words[0][0].lower() == "x" and words[-1] == child:
-            line = " ".join(words[:-1] + extra_ports + [new_child])
-            instances += 1
-        out.append(line)
-    if child and instances != 1:
-        raise SystemExit(f"{name} holds {instances} instances of {child}, expected one")
-    return out
 
 
 def broken_opamp(lines, side, new_name):
@@ -46,10 +27,8 @@ def local_loops(opamp_text, core_text, top_text):
              "* and cells/sense_top.spice. Do not edit."]
     for side in SIDES:
         lines += broken_opamp(opamp, side, f"opamp_local_{side}")
-        lines += renamed(core, "core", f"core_local_{side}", EXTRA_PORTS,
-                         "opamp", f"opamp_local_{side}")
-        lines += renamed(top, "sense_top", f"sense_local_{side}", EXTRA_PORTS,
-                         "core", f"core_local_{side}")
+        lines += renamed(core, f"core_local_{side}", EXTRA_PORTS, "opamp", f"opamp_local_{side}", EXTRA_PORTS)
+        lines += renamed(top, f"sense_local_{side}", EXTRA_PORTS, "core", f"core_local_{side}", EXTRA_PORTS)
     return "\n".join(lines) + "\n"
 
 

@@ -43,6 +43,34 @@ def cut_gate(lines, new_name, device, net, gate, new_ports):
     return out
 
 
+def renamed(lines, new_name, ports, child, new_child, child_ports, reaches=None):
+    """Rename a subcircuit, add ports, and point its one instance of child at new_child.
+
+    The instance gets child_ports after its own nets. With reaches, the instance must
+    already connect to that net.
+    """
+    name = lines[0].split()[1]
+    out = []
+    instances = 0
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if any(port in words[2:] for port in ports):
+                raise SystemExit(f"{name} already has a port among {ports}")
+            line = " ".join([words[0], new_name] + words[2:] + ports)
+        elif words and words[0].lower() == ".ends":
+            line = f".ends {new_name}"
+        elif words and words[0][0].lower() == "x" and words[-1] == child:
+            if reaches and reaches not in words[1:-1]:
+                raise SystemExit(f"the {child} instance in {name} does not reach {reaches}")
+            line = " ".join(words[:-1] + child_ports + [new_child])
+            instances += 1
+        out.append(line)
+    if instances != 1:
+        raise SystemExit(f"{name} holds {instances} instances of {child}, expected one")
+    return out
+
+
 def core_levels(opamp_text, core_text, top_text):
     """The opamp, core and sense_top subcircuits, each as its list of lines."""
     levels = []

@@ -1,0 +1,53 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import fixed_nulling_netlist  # noqa: E402
+
+OPAMP = """.subckt opamp VDDA VSS OUT OUT1 Z
+xm6_1 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmz_1 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u
+xmz_2 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u
+xmr_1 GZSTACK GZSTACK VZR VSS sg13_lv_nmos w=1u l=1u
+.ends opamp
+"""
+CORE = """.subckt core VDDA VSS OUT
+xamp VDDA VSS OUT OUT1 Z opamp
+.ends core
+"""
+TOP = """.subckt sense_top VDDA VSS OUT
+xcore VDDA VSS INP INN OUT VBP core
+xswitch VDDA VSS SNSP SNSN TAP INP INN CAL cal_switch
+.ends sense_top
+"""
+
+
+def test_mz_becomes_two_legs_from_z_to_out1():
+    text = fixed_nulling_netlist.fixed_nulling(OPAMP, CORE, TOP)
+    words = [line.split() for line in text.splitlines() if line.strip()]
+    assert not any(w[0].startswith("xmz") for w in words)
+    legs = [w for w in words if w[0].startswith("xrz")]
+    assert [w[1:3] for w in legs] == [["Z", "RZ_MID"], ["RZ_MID", "OUT1"]]
+    assert all(w[4] == "rppd" for w in legs)
+    assert any(w[0] == "xmr_1" for w in words)
+
+
+def test_each_level_points_at_the_copy_below():
+    text = fixed_nulling_netlist.fixed_nulling(OPAMP, CORE, TOP)
+    assert "xamp VDDA VSS OUT OUT1 Z opamp_fixed_rz" in text
+    assert " core_fixed_rz" in [line[line.rindex(" "):] for line in text.splitlines() if line.startswith("xcore")]
+    assert ".subckt sense_open_fixed_rz" in text
+
+
+def test_a_missing_unit_fails():
+    with pytest.raises(SystemExit):
+        fixed_nulling_netlist.fixed_nulling(OPAMP.replace("xmz_2", "xmq_2"), CORE, TOP)
+
+
+def test_a_unit_on_other_nets_fails():
+    with pytest.raises(SystemExit):
+        fixed_nulling_netlist.fixed_nulling(OPAMP.replace("xmz_1 Z VGZ OUT1", "xmz_1 Z VGZ OUT"), CORE, TOP)

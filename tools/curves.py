@@ -1,0 +1,147 @@
+"""Draw the datasheet's curves from the run folders of make curves and make mismatch."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+INPUTS = ("0.01", "0.05", "0.1")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+
+
+class CurveError(Exception):
+    pass
+
+
+def table(path, columns):
+    if not path.is_file():
+        raise CurveError(f"missing {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < columns:
+        raise CurveError(f"{path}: {data.shape} where at least 2 rows of {columns} columns are needed")
+    return data
+
+
+def figures(path):
+    """The name = number lines of a run's log."""
+    if not path.is_file():
+        raise CurveError(f"missing {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        name, sep, value = line.partition("=")
+        if sep:
+            try:
+                found[name.strip()] = float(value)
+            except ValueError:
+                continue
+    return found
+
+
+def figure(path, name):
+    found = figures(path)
+    if name not in found:
+        raise CurveError(f"{path} has no {name}")
+    return found[name]
+
+
+def save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
+# OPEN-LOOP GAIN AND PHASE
+def openloop(runs, out):
+    fig, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for corner in CORNERS:
+        data = table(runs / "curves/spec/openloop_curve" / corner / "openloop_ac.txt", 4)
+        gain_axis.semilogx(data[:, 0], data[:, 1], color=COLOURS[corner], label=corner)
+        phase = np.unwrap(np.radians(data[:, 3]))
+        phase_axis.semilogx(data[:, 0], np.degrees(phase), color=COLOURS[corner])
+    gain_axis.set_ylabel("gain (dB)")
+    gain_axis.axhline(0, color="grey", linewidth=0.5)
+    gain_axis.legend()
+    phase_axis.set_ylabel("phase (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    gain_axis.set_title("Open-loop gain, 50 mV input, divider and 5 pF, extracted core")
+    save(fig, out / "openloop.png")
+
+
+# STEP RESPONSE
+def step(runs, out):
+    fig, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        data = table(runs / "curves/spec/step" / corner / "step_out.txt", 2)
+        axis.plot(data[:, 0] * 1e6, data[:, 1], color=COLOURS[corner], label=corner)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("OUT (V)")
+    axis.set_title("25 to 75 to 25 mV input steps, 5 pF, extracted core")
+    axis.legend()
+    save(fig, out / "step.png")
+
+
+# TRIM TRANSFER
+def trim(runs, out):
+    fig, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        data = table(runs / "curves/spec/trim_curve" / corner / "trim_curve.txt", 3)
+        axis.plot(data[:, 0], data[:, 1] / 1e3, ".-", color=COLOURS[corner], label=corner, markersize=3)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("input offset (mV)")
+    axis.set_title("Input offset in operation against the forced code, extracted core")
+    axis.axhline(0, color="grey", linewidth=0.5)
+    axis.legend()
+    save(fig, out / "trim_transfer.png")
+
+
+# PHASE MARGIN, TRACKING MZ AGAINST A FIXED RESISTOR
+def margin(runs, out):
+    fig, axis = plt.subplots(figsize=(6, 3.2))
+    inputs = [1e3 * float(vin) for vin in INPUTS]
+    for corner in CORNERS:
+        for bench, style, label in (("loop", "-o", "tracking MZ"), ("loop_fixed_rz", "--s", "fixed 294 kOhm")):
+            margins = [figure(runs / "curves_schematic/spec" / bench / f"{corner}_vin_{vin}" / "post.log", "pm_deg")
+                       for vin in INPUTS]
+            axis.plot(inputs, margins, style, color=COLOURS[corner], label=f"{corner}, {label}")
+    axis.axhline(60, color="grey", linewidth=0.5)
+    axis.set_xlabel("shunt input (mV)")
+    axis.set_ylabel("phase margin (deg)")
+    axis.set_title("Gain-8 loop with 5 pF, schematic")
+    axis.legend(fontsize=7, ncol=2)
+    save(fig, out / "phase_margin.png")
+
+
+# RAW AND TRIMMED OFFSET OVER THE MISMATCH RUN
+def mismatch(runs, out):
+    fig, axes = plt.subplots(1, 2, figsize=(7, 3.2))
+    for corner in CORNERS:
+        logs = sorted((runs / f"mismatch_{corner}/spec/full").glob(f"{corner}_sample_*/post.log"))
+        if len(logs) < 10:
+            raise CurveError(f"{len(logs)} mismatch samples at {corner}, at least 10 are needed")
+        raw = [figure(log, "offset_raw_signed_uv") / 1e3 for log in logs]
+        trimmed = [figure(log, "offset_signed_uv") for log in logs]
+        axes[0].hist(raw, bins=20, histtype="step", color=COLOURS[corner], label=f"{corner} ({len(logs)})")
+        axes[1].hist(trimmed, bins=20, histtype="step", color=COLOURS[corner], label=corner)
+    axes[0].set_xlabel("offset before trim (mV)")
+    axes[1].set_xlabel("offset after trim (uV)")
+    axes[0].set_ylabel("samples")
+    axes[0].legend(fontsize=7)
+    fig.suptitle("Whole circuit with mismatch, schematic", fontsize=10)
+    save(fig, out / "offset_mismatch.png")
+
+
+def main(runs, out):
+    for draw in (openloop, step, trim, margin, mismatch):
+        draw(runs, out)
+
+
+if __name__ == "__main__":
+    try:
+        main(Path(sys.argv[1]), Path(sys.argv[2]))
+    except CurveError as error:
+        raise SystemExit(f"curves: {error}")
