@@ -8,7 +8,7 @@ OPEN_LOOP := build/bench/sense_open.spice
 LOCAL_LOOP := build/bench/sense_local.spice
 TRIM_TRANSFER := build/bench/sense_trim.spice
 
-.PHONY: all build layout png rules check test signoff gmid crossings mismatch clean
+.PHONY: all build layout png rules check test signoff gmid crossings mismatch flow clean
 
 all: build
 	$(SIGNOFF) sim $(CONFIG) full --corner tt --samples 0
@@ -88,6 +88,10 @@ mismatch: build layout
 	$(SIGNOFF) sim $(CONFIG) full --corner tt,ss_cold,ff_hot --samples 100 --seed 1 --schematic -j $(JOBS) \
 		--out build/mismatch > build/mismatch.log 2>&1; \
 		status=$$?; cat build/mismatch.log; exit $$status
+
+# cal_sar through the stock OpenROAD flow, routed and timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
 
 # gm/ID and intrinsic-gain tables for sizing, tt and 27 C
 gmid:
