@@ -8,7 +8,7 @@ OPEN_LOOP := build/bench/sense_open.spice
 LOCAL_LOOP := build/bench/sense_local.spice
 TRIM_TRANSFER := build/bench/sense_trim.spice
 
-.PHONY: all build layout png rules check test signoff gmid crossings mismatch curves clean
+.PHONY: all build layout png rules check test signoff gmid crossings mismatch curves flow clean
 
 all: build
 	$(SIGNOFF) sim $(CONFIG) full --corner tt --samples 0
@@ -104,6 +104,10 @@ curves: build layout $(FIXED_RZ) $(DEPS)
 		-j $(JOBS) --out build/curves_schematic > build/curves_schematic.log 2>&1 || { cat build/curves_schematic.log; exit 1; }
 	cat build/curves.log build/curves_schematic.log
 	$(PYTHON) tools/curves.py build doc
+
+# cal_sar through the stock OpenROAD flow, routed and timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
 
 # gm/ID and intrinsic-gain tables for sizing, tt and 27 C
 gmid:
