@@ -54,9 +54,12 @@ listed in ``signoff/pending``. Project rows named here are in
      - serious
      - EN low clears every flop including both synchronizers, the search starts on
        the synchronized EN level while idle, unused counter values return to idle.
-     - ``tests/test_cosim.py`` runs the sequence through d_cosim. The Icarus reset
-       test and the glitch and unused-state cases come with the logic testbench,
-       which is not built yet.
+     - ``tests/test_cosim.py`` runs the sequence through d_cosim. The ``logic``
+       bench (``tb/cal_sar_tb.sv``, row ``logic_bench``) has an EN glitch of 300 ns
+       and of 5 ns after DONE, EN falling mid-search, and bit_index 6 and 7 forced in
+       every state, each checked against code, CAL, DET_EN, DONE and SAT. The
+       ``reset`` bench (``tb/cal_sar_reset_tb.sv``, row ``logic_reset``) starts every
+       flop at X in Icarus and counts unknown outputs with EN low.
    * - R5
      - The trim range falls to 6.6 mV at -40 C, which a 40 um2 load does not cover.
      - serious

@@ -268,3 +268,34 @@ gate joined.
 
 One run of the full bench on the extracted core takes about 3.3 minutes of CPU at tt,
 twice the schematic's time. The 100-sample mismatch runs therefore use the schematic.
+
+
+Calibration-logic testbench
+---------------------------
+
+In Icarus 13 ``$isunknown`` of a concatenation returned 1 with every bit known, so every
+case of the first testbench failed its check that the outputs are known. The check is now
+an XOR reduction of the outputs compared with ``1'bx``.
+
+An early case waited for CAL without a limit. A broken controller that never opened the
+loop then hung the run until the watchdog stopped it, which left no summary line instead
+of a count of failures. Every wait now has a limit in clock cycles, so a broken
+controller still reaches the summary.
+
+The first reset test held EN low from time zero with CLK at X. No ``always_ff`` block was
+triggered, so the flops stayed X in simulation, although the clear is level-sensitive in
+silicon, and the test counted 20 unknown bits. EN now leaves X at 1 ns in the cases with CLK
+at X. The fourth case keeps EN low from time zero with CLK toggling, and the clock edges clear
+it.
+
+Calibration logic in the OpenROAD flow
+--------------------------------------
+
+A ``set_max_delay`` from EN and DET with no input delay left the path from DET into its
+synchronizer unchecked, and ``check_setup`` warned about both inputs. Both now have an
+input delay of 0 against CLK, so the timer starts the paths, and the max delay replaces
+the requirement. ``check_setup`` is clean.
+
+Detailed routing needed four passes to reach zero violations (86, 17, 13, 0). A run
+stopped after the second pass leaves 17, and that report is a test input of the report
+reader.
