@@ -26,8 +26,9 @@ listed in ``signoff/pending``. Project rows named here are in
      - The replica diode M6R is one M6 unit at M6's lowest current density (100 nA of
        12 units), MZ is built of MR units, so k = R_Z gm2 only rises with I6.
      - ``loop`` bench at vin 10, 50 and 100 mV at every corner prints ``k`` beside
-       ``pm_deg`` (project row ``nulling_ratio``, at least 1.5). The comparison with a
-       fixed resistor comes with the datasheet, not built yet.
+       ``pm_deg`` (project row ``nulling_ratio``, at least 1.5). ``make curves``
+       compares the phase margin with a fixed 294 kOhm rppd resistor in MZ's place
+       (``doc/datasheet.rst``).
    * - R2
      - A load near moderate inversion leaves the input devices 1.5 to 1.9 U_T of VSD
        at 0 V common mode, so the offset nulled at 0 V differs from the 20/80 mV
