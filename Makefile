@@ -8,7 +8,7 @@ OPEN_LOOP := build/bench/sense_open.spice
 LOCAL_LOOP := build/bench/sense_local.spice
 TRIM_TRANSFER := build/bench/sense_trim.spice
 
-.PHONY: all build layout png rules check test signoff gmid crossings mismatch clean
+.PHONY: all build layout png rules check test signoff gmid crossings mismatch yield clean
 
 all: build
 	$(SIGNOFF) sim $(CONFIG) full --corner tt --samples 0
@@ -88,6 +88,18 @@ mismatch: build layout
 	$(SIGNOFF) sim $(CONFIG) full --corner tt,ss_cold,ff_hot --samples 100 --seed 1 --schematic -j $(JOBS) \
 		--out build/mismatch > build/mismatch.log 2>&1; \
 		status=$$?; cat build/mismatch.log; exit $$status
+
+# CALIBRATION YIELD
+# Outside CI. The model bench runs with mismatch samples, and the model then draws 10,000 parts a
+# corner from their spread. The figures are recorded in doc/yield.rst.
+YIELD_SAMPLES ?= 30
+
+yield: build layout
+	rm -rf build/yield
+	$(SIGNOFF) sim $(CONFIG) model --samples $(YIELD_SAMPLES) --seed 1 --corner tt,ss_cold,ff_hot -j 3 \
+		--out build/yield > build/yield.log 2>&1; \
+		status=$$?; tail -n 5 build/yield.log; exit $$status
+	$(PYTHON) -m model.calibration_yield build/yield --parts 10000 --seed 1 | tee build/yield.txt
 
 # gm/ID and intrinsic-gain tables for sizing, tt and 27 C
 gmid:
