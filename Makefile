@@ -8,7 +8,7 @@ OPEN_LOOP := build/bench/sense_open.spice
 LOCAL_LOOP := build/bench/sense_local.spice
 TRIM_TRANSFER := build/bench/sense_trim.spice
 
-.PHONY: all build layout png rules check test signoff gmid crossings mismatch curves flow clean
+.PHONY: all build layout png rules check test signoff gmid crossings mismatch curves flow yield clean
 
 all: build
 	$(SIGNOFF) sim $(CONFIG) full --corner tt --samples 0
@@ -108,6 +108,18 @@ curves: build layout $(FIXED_RZ) $(DEPS)
 # cal_sar through the stock OpenROAD flow, routed and timed at the slow and fast corners
 flow:
 	$(PYTHON) flow/run.py
+
+# CALIBRATION YIELD
+# Outside CI. The model bench runs with mismatch samples, and the model then draws 10,000 parts a
+# corner from their spread. The figures are recorded in doc/yield.rst.
+YIELD_SAMPLES ?= 30
+
+yield: build layout
+	rm -rf build/yield
+	$(SIGNOFF) sim $(CONFIG) model --samples $(YIELD_SAMPLES) --seed 1 --corner tt,ss_cold,ff_hot -j 3 \
+		--out build/yield > build/yield.log 2>&1; \
+		status=$$?; tail -n 5 build/yield.log; exit $$status
+	$(PYTHON) -m model.calibration_yield build/yield --parts 10000 --seed 1 | tee build/yield.txt
 
 # gm/ID and intrinsic-gain tables for sizing, tt and 27 C
 gmid:
