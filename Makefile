@@ -91,7 +91,8 @@ mismatch: build layout
 
 # DATASHEET CURVES
 # Outside CI. The loop comparison of the tracking MZ with a fixed resistor runs on the schematic,
-# because the fixed-resistor copy is written from it.
+# because the fixed-resistor copy is written from it. The offset histograms read the runs of
+# make mismatch, and the drift reads those of make yield.
 FIXED_RZ := build/bench/sense_fixed_rz.spice
 
 $(FIXED_RZ): cells/opamp.spice cells/core.spice cells/sense_top.spice tools/fixed_nulling_netlist.py tools/open_loop_netlist.py tools/subcircuits.py

@@ -4,9 +4,7 @@ Design review
 Each finding of the plan's reviews is listed with its failing case, its severity, the
 fix taken and the run that covers it. R1 to R5 and M1 to M7 come from the first review
 of the plan; S1 comes from a second one. C1 to C8 come from the review of the first
-circuit. No limit was eased. Where the covering run
-belongs to a part that is not built yet, the last column says so, and the part is
-listed in ``signoff/pending``. Project rows named here are in
+circuit. No limit was eased. Project rows named here are in
 ``signoff/luzsensetrim.toml`` and run in every ``signoff run``.
 
 .. list-table::
@@ -65,8 +63,9 @@ listed in ``signoff/pending``. Project rows named here are in
      - The trim range falls to 6.6 mV at -40 C, which a 40 um2 load does not cover.
      - serious
      - 150 um2 pair and load give a raw sigma of about 0.55 mV.
-     - ``offset_untrimmed`` row over 20 samples at each corner. The model's range
-       margin comes with the model, which is not built yet.
+     - ``offset_untrimmed`` row over 20 samples at each corner. ``make yield``
+       (``doc/yield.rst``) gives a trim range margin of 6.0 sigma at least (ss_cold,
+       above the window) from the model with 30 block-run samples a corner.
    * - M1
      - The settling band was taken as 0.1 % of the final value.
      - minor
@@ -78,8 +77,9 @@ listed in ``signoff/pending``. Project rows named here are in
      - minor
      - A half unit of the DAC centres the window (steered by CAL since C1). The
        V_M/A_OL term is carried in the budget.
-     - ``full`` bench offsets at every corner. The model's quantisation term is not
-       built yet.
+     - ``full`` bench offsets at every corner. The model (``doc/model.rst``) carries
+       the search with its half unit and V_M / A_OL (9.5, 9.9 and 29.6 uV at tt, ss_cold
+       and ff_hot), and ``make yield`` puts every part within 0.4 mV.
    * - M3
      - With MZ off during calibration the free plate of Cc follows OUT beyond the
        rails.

@@ -299,3 +299,25 @@ the requirement. ``check_setup`` is clean.
 Detailed routing needed four passes to reach zero violations (86, 17, 13, 0). A run
 stopped after the second pass leaves 17, and that report is a test input of the report
 reader.
+
+Model bench
+-----------
+
+The op-amp's block run first used a DC servo of gain 100 around the open-loop amplifier.
+It settled at false operating points, once with INN at 5 V and once with a folding node
+collapsed. The servo now has a gain of 1/8 near balance and is bounded to 15 mV.
+
+With abstol and gmin at 1e-15, single DC points at ss_cold landed in false states (X at
+0.25 V). The bench went back to the default abstol and gmin, with reltol 1e-5, vntol 1e-9
+and itl2 200.
+
+The calibration point, solved on its own, landed in false states in 2 of 30 mismatch
+samples at ss_cold (X and Y tens of mV apart, no gain), and the DAC codes solved one by one
+with CAL low gave bit steps of 25 nA in 3 of 30 samples. Every op-amp point now lies on one
+DC sweep, from operation to calibration, with limits on the input it needs and on X - Y,
+and the DAC codes lie on one sweep through all codes, with a check that each bit steps the
+same with CAL high and low.
+
+The model was first given the nominal input, but the divider current lifts SNSN by about
+5 uV through its 10 Ohm source. The model now takes the measured SNSP - SNSN, and the
+agreement at tt went from 38 to 7 uV.

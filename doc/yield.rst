@@ -99,8 +99,8 @@ the 13 % that 30 samples allow. Nothing was missed.
 The drift is the largest figure here. The trim's share is about the raw offset with its
 sign reversed, and it changes by (T / T_cal - 1) of itself, 26 % at 105 C and 22 % at
 -40 C. The largest part at ff_hot, with a raw offset near 3 mV, drifts by 0.86 mV at 105 C
-and still stays within 1 mV with its residual. The background chopper of later work is
-meant to hold this.
+and still stays within 1 mV with its residual. ``doc/drift.png`` shows the drift of parts at
+the systematic offset and 3 sigma either side (``tools/curves.py``, from the same runs).
 
 Limits of the estimate
 ----------------------

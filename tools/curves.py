@@ -4,10 +4,15 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+from model import calibration_yield, equations  # noqa: E402
+from model.parameters import ParameterError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 INPUTS = ("0.01", "0.05", "0.1")
@@ -135,8 +140,36 @@ def mismatch(runs, out):
     save(fig, out / "offset_mismatch.png")
 
 
+# TRIMMED-OFFSET DRIFT FROM THE MODEL
+def drift(runs, out):
+    fig, axis = plt.subplots(figsize=(6, 3.2))
+    temperatures = np.linspace(-40, 105, 30)
+    styles = {-3: ":", 0: "-", 3: "--"}
+    for corner in CORNERS:
+        try:
+            nominal, samples = calibration_yield.read_runs(runs / "yield", corner)
+        except ParameterError as error:
+            raise CurveError(str(error))
+        measured = calibration_yield.spread(samples)
+        for sigmas, style in styles.items():
+            raw = nominal.operation.offset + sigmas * measured.raw_sigma
+            between = nominal.calibration.offset - nominal.operation.offset
+            part = calibration_yield.part(nominal, raw, between, measured.step_mean)
+            code = equations.search(part)
+            trimmed = equations.offset(part.operation, code)
+            offsets = [1e6 * (trimmed + equations.drift(part, code, temperature)) for temperature in temperatures]
+            axis.plot(temperatures, offsets, style, color=COLOURS[corner],
+                      label=f"{corner}, raw {sigmas:+d} sigma" if sigmas else f"{corner}, raw systematic")
+    axis.axvline(27, color="grey", linewidth=0.5)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("trimmed offset (uV)")
+    axis.set_title("Offset after calibration at 27 C, over temperature, model")
+    axis.legend(fontsize=6, ncol=3)
+    save(fig, out / "drift.png")
+
+
 def main(runs, out):
-    for draw in (openloop, step, trim, margin, mismatch):
+    for draw in (openloop, step, trim, margin, mismatch, drift):
         draw(runs, out)
 
 

@@ -142,9 +142,20 @@ Two commands do all set-up on a fresh machine with the tools listed below:
 
 CI runs `.ci/run`, which checks that the tools are present, calls `make check` (which installs the Python packages in `requirements.txt`) and prints `signoff/pending`.
 
-The project needs the `signoff` command, which is this project's sign-off. It runs every bench at the typical, slow-cold and fast-hot corners (with fixed-seed mismatch samples where matching matters) and holds each figure to the specification's limits in `signoff/luzsensetrim.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which CI prints.
+The project needs the `signoff` command, which is this project's sign-off. It runs every bench at the typical, slow-cold and fast-hot corners (with fixed-seed mismatch samples where matching matters) and holds each figure to the specification's limits in `signoff/luzsensetrim.limits.toml`. It also plants the four faults of `tests/faults/` in copies of the project and checks that each is caught: the inverted detector sense in the logic (logic_bench), a DAC bit of another bit's finger count in the schematic (model_agreement), MZ built of another unit than MR (nulling_ratio), and tie strips of the wrong kind in the layout (DRC, in `signoff/core.toml`). Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which CI prints.
 
-Tools used: ngspice 45 with d_cosim, Verilator with g++, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3 with numpy, pytest and gdstk, KLayout, Magic and Netgen (which `signoff` runs for DRC, LVS and extraction; KLayout's Python module also draws `make png`), and `signoff`. `make crossings` and `make mismatch` run the longer records of `doc/crossings.rst` and `doc/mismatch.rst` outside CI. `make gmid` redraws the gm/ID tables (it also needs matplotlib).
+Tools used: ngspice 45 with d_cosim, Verilator with g++, Icarus Verilog (the logic testbench and reset test), the IHP SG13G2 kit in `$PDK_ROOT`, OpenROAD-flow-scripts at `$FLOW_HOME` with its Yosys and OpenROAD (the `flow` bench), Python 3 with numpy, pytest, gdstk and matplotlib, KLayout, Magic and Netgen (which `signoff` runs for DRC, LVS and extraction; KLayout's Python module also draws `make png`), and `signoff`.
+
+Longer records run outside CI, and their results are in `doc/`:
+
+| Command | Record |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`) |
+| `make mismatch` | the whole circuit with 100 mismatch samples a corner (`doc/mismatch.rst`) |
+| `make yield` | the model bench with 30 mismatch samples a corner, then the model's calibration yield over 10,000 parts a corner (`doc/yield.rst`) |
+| `make curves` | the datasheet's curves (`doc/*.png`), after `make mismatch` and `make yield` |
+| `make flow` | the calibration logic through the OpenROAD flow alone (`doc/flow.rst`) |
+| `make gmid` | the gm/ID tables for sizing |
 
 ## Layout of the repository
 
@@ -152,11 +163,15 @@ Tools used: ngspice 45 with d_cosim, Verilator with g++, the IHP SG13G2 kit in `
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and `sense_top` |
 | `rtl/` | `cal_sar.sv` and its single-vector wrapper for d_cosim |
-| `benches/` | the sign-off benches (plain ngspice decks), their post-processing, and `block/` benches for each cell |
+| `benches/` | the sign-off benches (plain ngspice decks), their post-processing, the model's decks in `model/`, the curve decks in `curves/`, and `block/` benches for each cell |
 | `luzsensetrim/` | the measurements that the benches' post scripts use |
 | `sizing/` | the gm/ID sweep deck and its plot |
 | `layout/` | `core.py`, the gdstk script that draws the core |
-| `tools/` | `open_loop_netlist.py`, which writes the loop benches' copy of `sense_top` with its loop broken, `trim_transfer_netlist.py`, which writes the trim-transfer bench's copy with the gate of the INP device cut from INP, `local_loop_netlist.py`, which writes the copies with one regulated cascode's loop broken, `subcircuits.py`, which the last two share, `supply_ramp.py`, which writes `benches/supply_ramp.spice`, `layout_rules.py`, which measures LU.b and the wide-metal spacings on a GDS, and `layout_png.py`, which draws the layout's picture |
+| `tools/` | `open_loop_netlist.py`, which writes the loop benches' copy of `sense_top` with its loop broken, `trim_transfer_netlist.py`, which writes the trim-transfer bench's copy with the gate of the INP device cut from INP, `local_loop_netlist.py`, which writes the copies with one regulated cascode's loop broken, `fixed_nulling_netlist.py`, which writes the copy with MZ replaced by a fixed resistor, `subcircuits.py`, which the generators share, `supply_ramp.py`, which writes `benches/supply_ramp.spice`, `layout_rules.py`, which measures LU.b and the wide-metal spacings on a GDS, `layout_png.py`, which draws the layout's picture, `logic_bench.py`, which runs the logic testbench and reset test, `curves.py`, which draws the datasheet's curves, and `results_table.py`, which writes the results table |
+| `model/` | the Python model of offset, trim, gain and noise, its command bench and the calibration-yield sweep (`doc/model.rst`) |
+| `tb/` | the self-checking testbench of `cal_sar` and its Icarus reset test |
+| `flow/` | the OpenROAD flow script, its configuration, constraints and per-corner timing |
+| `curves/` | the configuration of the datasheet's curve runs (`make curves`) |
 | `tests/` | unit tests, with their own decks in `tests/cases/` and the planted faults in `tests/faults/` |
 | `crossings/` | the configuration of the crossing runs (`make crossings`), which includes the project's own |
-| `doc/` | design review, design failures, layout notes and recorded runs (crossings, mismatch) |
+| `doc/` | the datasheet, design review, design failures, model, layout and flow notes, and recorded runs (crossings, mismatch, yield) |
