@@ -54,6 +54,12 @@ def figure(path, name):
     return found[name]
 
 
+def label(axis, x, y, title):
+    axis.set_xlabel(x)
+    axis.set_ylabel(y)
+    axis.set_title(title)
+
+
 def save(fig, path):
     fig.tight_layout()
     fig.savefig(path, dpi=100)
@@ -83,9 +89,7 @@ def step(runs, out):
     for corner in CORNERS:
         data = table(runs / "curves/spec/step" / corner / "step_out.txt", 2)
         axis.plot(data[:, 0] * 1e6, data[:, 1], color=COLOURS[corner], label=corner)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("OUT (V)")
-    axis.set_title("25 to 75 to 25 mV input steps, 5 pF, extracted core")
+    label(axis, "time (us)", "OUT (V)", "25 to 75 to 25 mV input steps, 5 pF, extracted core")
     axis.legend()
     save(fig, out / "step.png")
 
@@ -96,9 +100,7 @@ def trim(runs, out):
     for corner in CORNERS:
         data = table(runs / "curves/spec/trim_curve" / corner / "trim_curve.txt", 3)
         axis.plot(data[:, 0], data[:, 1] / 1e3, ".-", color=COLOURS[corner], label=corner, markersize=3)
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("input offset (mV)")
-    axis.set_title("Input offset in operation against the forced code, extracted core")
+    label(axis, "trim code", "input offset (mV)", "Input offset in operation against the forced code, extracted core")
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.legend()
     save(fig, out / "trim_transfer.png")
@@ -109,14 +111,12 @@ def margin(runs, out):
     fig, axis = plt.subplots(figsize=(6, 3.2))
     inputs = [1e3 * float(vin) for vin in INPUTS]
     for corner in CORNERS:
-        for bench, style, label in (("loop", "-o", "tracking MZ"), ("loop_fixed_rz", "--s", "fixed 294 kOhm")):
+        for bench, style, name in (("loop", "-o", "tracking MZ"), ("loop_fixed_rz", "--s", "fixed 294 kOhm")):
             margins = [figure(runs / "curves_schematic/spec" / bench / f"{corner}_vin_{vin}" / "post.log", "pm_deg")
                        for vin in INPUTS]
-            axis.plot(inputs, margins, style, color=COLOURS[corner], label=f"{corner}, {label}")
+            axis.plot(inputs, margins, style, color=COLOURS[corner], label=f"{corner}, {name}")
     axis.axhline(60, color="grey", linewidth=0.5)
-    axis.set_xlabel("shunt input (mV)")
-    axis.set_ylabel("phase margin (deg)")
-    axis.set_title("Gain-8 loop with 5 pF, schematic")
+    label(axis, "shunt input (mV)", "phase margin (deg)", "Gain-8 loop with 5 pF, schematic")
     axis.legend(fontsize=7, ncol=2)
     save(fig, out / "phase_margin.png")
 
@@ -161,9 +161,7 @@ def drift(runs, out):
             axis.plot(temperatures, offsets, style, color=COLOURS[corner],
                       label=f"{corner}, raw {sigmas:+d} sigma" if sigmas else f"{corner}, raw systematic")
     axis.axvline(27, color="grey", linewidth=0.5)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("trimmed offset (uV)")
-    axis.set_title("Offset after calibration at 27 C, over temperature, model")
+    label(axis, "temperature (C)", "trimmed offset (uV)", "Offset after calibration at 27 C, over temperature, model")
     axis.legend(fontsize=6, ncol=3)
     save(fig, out / "drift.png")
 
