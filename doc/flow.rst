@@ -63,7 +63,7 @@ How the figures are read
   early and 1.05 late.
 
 The flow's own combined hold slack is 0.125 ns against 0.128 ns at the fast corner alone,
-because one session with both corners mixes their clock latencies.
+because timing both corners at once mixes their clock latencies.
 
 Constraints
 -----------

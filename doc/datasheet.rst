@@ -1,0 +1,293 @@
+luzsensetrim datasheet
+======================
+
+luzsensetrim is a micropower low-side current-sense amplifier IP on IHP SG13G2, built of
+sg13_lv devices. It amplifies the 10 to 100 mV across a shunt by 8 into a 5 pF ADC
+sampling load, and trims its own input offset at power-up with a 6-bit current DAC under
+successive-approximation control. It draws under 5 uW at 1.2 V.
+
+::
+
+    SNSP --[S1]--+                                +------------------ OUT --> 5 pF ADC load
+                 +-- INP --+                      |
+    SNSN --[S2]--+         |   core: opamp        +--[S5]-- detector --> DET --> cal_sar
+                           +-- + trim_dac --------+            ^                  |
+    TAP  --[S3]--+         |   (MZ + Cc)          |            DET_EN             | TRIM[5:0], CAL,
+                 +-- INN --+        ^             |                               | DET_EN, DONE, SAT
+    SNSN --[S4]--+                  | TRIM[5:0]   +-- 7R -- TAP -- R -- SNSN      |
+                                    +---------------------------------------------+
+
+A two-stage Miller op-amp with a pMOS input pair is closed in a non-inverting gain of 8 by
+eight rppd units. The compensation is a cap_cmim in series with a triode nMOS, MZ, whose
+gate comes from a replica of the second stage, so R_Z tracks 1/gm2 and the nulling zero
+stays in the left half-plane at every corner and input. During calibration S2 and S4 put
+both inputs on SNSN and open the loop, and the controller sets one trim bit at a time,
+reading OUT through a two-inverter detector. The drawn core is the op-amp with MZ, Cc and
+the replica, and the trim DAC.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Analog supply VDDA, logic supply VDDD (equal in value)
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 105 C
+   * - Shunt input SNSP - SNSN
+     - 10 to 100 mV
+   * - Bias current into IBIAS
+     - 250 nA
+   * - Calibration clock CLK
+     - 100 kHz
+   * - Load at OUT
+     - 5 pF, sampled against SNSN
+
+The sign-off corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, passives wcs) and
+ff_hot (1.32 V, 105 C, passives bcs).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDDA
+     - supply
+     - Analog supply
+   * - VDDD
+     - supply
+     - Logic supply, kept apart so that the analog power is measured alone
+   * - VSS
+     - ground
+     -
+   * - SNSP
+     - input
+     - Shunt high side
+   * - SNSN
+     - input
+     - Shunt ground side, Kelvin-connected. OUT is referred to this pin
+   * - IBIAS
+     - input
+     - 250 nA into the IP
+   * - CLK
+     - input
+     - Calibration clock, may stop after DONE
+   * - EN
+     - input
+     - Asynchronous. Low clears the controller and sets the trim to mid-scale, high
+       starts one calibration. Must be low while the supplies ramp and rise only once
+       IBIAS flows
+   * - OUT
+     - output
+     - SNSN + 8 (SNSP - SNSN)
+   * - DONE
+     - output
+     - High from the end of calibration until EN falls
+   * - SAT
+     - output
+     - High with DONE when the search ended at code 0 or 63
+
+The ADC must sample OUT against SNSN. With SNSN 10 mV above VSS, an ADC sampling against
+VSS would read 1.25 mV of input error that calibration cannot remove.
+
+Calibration
+-----------
+
+EN is synchronized, and the search starts on its level while the controller is idle, so a
+glitch on EN after DONE runs a new calibration. Each of the six decisions takes 16 clock
+cycles. It begins with two cycles of CAL low, which brings the amplifier back from the
+rail that the last trial left it at, then opens the loop. The trial bit is cleared when the
+detector is high on the sixteenth edge. After bit 0 the loop closes and DONE rises four
+cycles later, 102.5 cycles after EN at every corner and sample. The half unit of the DAC
+sits on Y while CAL is high and on X afterwards, which centres the residual within half an
+LSB either side of zero. SAT rises with DONE when the code ends at 0 or 63, which happens
+when the offset lies beyond the trim range or EN rose before IBIAS flowed. The system can
+then retry by toggling EN.
+
+Electrical characteristics
+--------------------------
+
+Every figure in the table comes from ``make check`` in ``.ci/run`` on a clean clone of
+commit 847b978, that is ``signoff run`` on ``signoff/luzsensetrim.toml`` and
+``signoff/core.toml``, at the three corners, with 20 fixed-seed mismatch samples a corner
+on the rows that name samples. Both configurations ended in ``SIGNOFF PASS``. The figure is
+the worst over corners, inputs and samples, with the range in brackets. The Source column
+says what was simulated:
+
+- extracted core: the drawn core from its extracted netlist (Magic, capacitance only) with
+  the other blocks as schematics. signoff's own table words these rows "met on the
+  schematic", and its notes name the blocks that it simulated without a layout (bias,
+  feedback, cal_switch, detector).
+- schematic copy: a copy of the core that our generators write from the schematic, because
+  the bench breaks or probes the op-amp inside it.
+- model against extracted core: the model's outputs against the whole circuit at DC.
+- RTL, Icarus: the calibration logic in its testbench and reset test.
+- routed logic, OpenROAD: the calibration logic routed by the stock flow and timed on its
+  extracted parasitics.
+
+.. include:: results_table.rst
+
+The noise stretch row is missed, and it is listed in ``signoff/pending``. The input pair
+and load areas of 150 um2 or more give about 130 nV/rtHz by the budget, and 120 nV/rtHz
+would take more tail current or area.
+
+ngspice has no periodic noise analysis, and its devices are silent in transient. The
+noise figures are therefore an estimate from ``.noise`` of the closed loop in operation,
+with the clock stopped and the switches in their operating state. The noise that the
+clocked calibration samples is not simulated.
+
+Model
+-----
+
+The Python model (``model/``, ``doc/model.rst``) carries the offset before and after trim,
+the search with its half unit and the detector threshold over the open-loop gain, the
+finite loop gain, the divider ratio, and flicker and thermal noise. Its parameters come
+from block runs of the schematics at the same corner in the ``model`` bench, which then runs
+the whole circuit on the extracted core at DC at the same trim codes (the code of the
+model's search, 0 and 63) for the row ``model_agreement``. The model's figures beside the
+transistors':
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model, tt / ss_cold / ff_hot
+     - Transistors, tt / ss_cold / ff_hot
+     - Transistor run
+   * - Code after the search
+     - 32 / 32 / 33
+     - 32 / 32 / 33
+     - ``full`` without mismatch, schematic (``make mismatch``)
+   * - Offset before trim, code 100000 (uV)
+     - 29.2 / -56.1 / 167.8
+     - 29.6 / -54.6 / 177.5
+     - ``trim_curve``, extracted core, closed loop at code 32
+   * - Offset after trim (uV)
+     - 29.2 / -56.1 / -23.1
+     - 33.2 / -54.9 / -6.0
+     - ``full`` without mismatch, schematic (``make mismatch``)
+   * - LSB at the input (uV)
+     - 131.7 / 102.1 / 188.5
+     - 131.7 / 102.2 / 188.4
+     - ``trim_curve``, extracted core, codes 0 to 63
+   * - Gain after calibration
+     - 7.9987 / 7.9986 / 7.9977
+     - 7.9988 / 7.9986 / 7.9981
+     - ``full`` without mismatch, schematic (``make mismatch``)
+   * - Open-loop gain at 50 mV (dB)
+     - 94.2 / 93.1 / 89.0
+     - 94.6 / 93.4 / 89.2
+     - ``openloop_curve``, extracted core, at 1 Hz
+   * - Noise at 1 kHz (nV/rtHz)
+     - 166.9 / 142.5 / 203.9
+     - the ``noise`` row above
+     - ``noise``, extracted core
+   * - V_M / A_OL in calibration (uV)
+     - 9.5 / 9.9 / 29.6
+     -
+     -
+
+The model's figures are from ``signoff sim signoff/luzsensetrim.toml model --corner
+tt,ss_cold,ff_hot`` (``doc/model.rst``), and they are the same in the run above.
+
+Calibration yield
+-----------------
+
+``make yield`` draws 10,000 parts a corner through the model, with the raw offset sigma and
+the spread of every DAC bit from 30 mismatch samples of the model's block runs on the
+schematics (``doc/yield.rst``). Every part trims to within 0.4 mV at every corner, none ends
+in SAT, and the trim range margin is 6.0 sigma at least (ss_cold). These are model figures.
+
+Curves
+------
+
+All curves come from ``make curves``, which runs the decks of ``curves/curves.toml`` with
+``signoff sim`` and draws the figures with ``tools/curves.py``, except the offset histograms,
+which come from ``make mismatch`` (``doc/mismatch.rst``), and the drift, which comes from the
+model.
+
+.. image:: openloop.png
+
+Open-loop gain and phase at 50 mV input, from INN to OUT with the divider and 5 pF as load,
+on the extracted core (``openloop_curve``). The DC gain is 94.6 dB at tt and the unity-gain
+frequency 1.66 MHz.
+
+.. image:: step.png
+
+OUT for 25 to 75 to 25 mV input steps with 100 ns edges into 5 pF, on the extracted core
+(``step``). Settling to 0.4 mV takes 9.08 us at most.
+
+.. image:: offset_mismatch.png
+
+Input offset before and after calibration over 100 mismatch samples at each corner, whole
+circuit on the schematic with the calibration logic in d_cosim (``make mismatch``).
+
+.. image:: trim_transfer.png
+
+Input offset in operation against the trim code, forced on the TRIM pins, on the extracted
+core (``trim_curve``). The slope gives an LSB of 131.7, 102.2 and 188.4 uV at tt, ss_cold and
+ff_hot.
+
+.. image:: phase_margin.png
+
+Phase margin of the gain-8 loop at 10, 50 and 100 mV input at each corner, with the
+tracking MZ and with MZ replaced by a fixed rppd resistor of 294 kOhm, the typical R_Z at
+tt and 50 mV (``loop`` and ``loop_fixed_rz``, both on the schematic, because the
+fixed-resistor copy is written from it by ``tools/fixed_nulling_netlist.py``).
+
+The tracking MZ holds at least 75.6 deg (ff_hot, 100 mV) and the fixed resistor at least
+81.4 deg (ff_hot, 100 mV). At 10 mV the tracking MZ gives 98.0 to 124.1 deg against 86.0 to
+94.1 deg. The replica lowers R_Z as the second-stage current rises with the input, so at
+100 mV its R_Z gm2 is 3.1 to 6.9 against 7.5 to 14.8 for the fixed resistor, and the
+margin is lower there. At these three corners the rppd resistance and gm2 both rise
+toward ss_cold (328 kOhm, gm2 45.0 to 56.7 uS) and fall toward ff_hot (277 kOhm, 27.1 to
+37.8 uS), so the runs hold no case where the two move apart, which is the case that the
+tracking guards against. The tracking MZ takes two
+1u/1u devices where the fixed resistor takes about 1,100 squares of rppd.
+
+.. image:: drift.png
+
+Offset after calibration at 27 C over temperature, from the model with each corner's
+parameters (``tools/curves.py`` from the runs of ``make yield``), for a part at the
+systematic offset and at 3 sigma of raw offset either side. The trim is a fixed current into
+a gm that goes as 1/T, so its share of the offset grows as T / T_cal while the threshold
+mismatch that it cancels stays fixed. Over 10,000 parts the largest drift is 0.74 mV at
+-40 C and 0.86 mV at 105 C (ff_hot), and every part stays within 1 mV. The model leaves out
+the temperature coefficients of the bias current and of the raw offset itself.
+
+Calibration logic
+-----------------
+
+The controller ``rtl/cal_sar.sv`` has 24 flip-flops. Its self-checking testbench
+(``tb/cal_sar_tb.sv``, the ``logic`` bench, Icarus) wraps it in a behavioural amplifier and
+detector and runs 101 cases: every code from 0 to 63 with offsets of both signs, offsets
+beyond the range both ways (SAT), decisions 0.02 LSB either side of three code edges,
+glitches on EN of 300 ns and 5 ns after DONE, EN falling mid-search and after SAT, the
+clock stopped for 2 ms and restarted with either level, and bit_index 6 and 7 and the
+SETTLE counter's unused values forced in every state. Each is checked against the expected
+code, CAL, DET_EN, DONE and SAT, and DONE within 112 cycles. The reset test
+(``tb/cal_sar_reset_tb.sv``, the ``reset`` bench) starts four copies from X flops in
+Icarus with EN low and checks all 40 output bits.
+
+Forced values in the state register are not handled. Its two bits hold four legal states,
+and SETTLE or FINISHED forced mid-search leaves CAL and DET_EN as they were until EN falls.
+The testbench covers the unused bit_index and counter values, which return to a legal
+sequence.
+
+``flow/run.py`` takes the controller through the stock OpenROAD flow on ihp-sg13g2 at
+100 kHz with a 5% derate, and times the routed layout at the slow and fast corners one at
+a time (``doc/flow.rst``). The logic takes 2,408 um2 of cells in a 140 um square.
+
+Layout
+------
+
+.. image:: core_layout.png
+
+The core measures 345.5 by 172.7 um. Its layout is described in ``doc/layout.rst``.

@@ -20,55 +20,60 @@ A two-stage Miller op-amp (pMOS input pair, NMOS common-source second stage) is 
 
 The core (op-amp with MZ, Cc and its replica, and the trim DAC) is drawn, and the
 sign-off configuration simulates it from its extracted netlist (Magic, capacitance only)
-with the other blocks as schematics. The table gives each row from two runs:
+with the other blocks as schematics. Every figure below comes from `make check` in
+`.ci/run` on a clean clone of commit 847b978, that is `signoff run` on
+`signoff/luzsensetrim.toml` and `signoff/core.toml`, at tt (1.2 V, 27 C), ss_cold (1.08 V,
+-40 C) and ff_hot (1.32 V, 105 C), with 20 fixed-seed mismatch samples a corner on the rows
+that name samples. The figure is the worst over corners, inputs and samples, with the range
+in brackets. The Source column says what was simulated. The local_loop, clamp_leak and
+trim_transfer benches break or probe the op-amp inside copies of the core that our
+generators write from the schematic. The model row compares the model with the whole
+circuit on the extracted core (`doc/model.rst`). The same table is in `doc/datasheet.rst`,
+both written by `tools/results_table.py` from the run's spec tables.
 
-- Extracted: `make check` in `.ci/run` on a clean clone of commit 5f77be6
-  (`signoff run signoff/luzsensetrim.toml`), at tt (1.2 V, 27 C), ss_cold (1.08 V,
-  -40 C) and ff_hot (1.32 V, 105 C). "x 20" marks rows with 20 fixed-seed mismatch
-  samples at each corner, and the worst sample is given.
-- Schematic: `signoff sim signoff/luzsensetrim.toml full loop openloop step noise
-  late_bias --schematic --corner tt,ss_cold,ff_hot --samples 0`, the same decks with the
-  core as its schematic and without mismatch. Rows with mismatch on the schematic are in
-  `doc/mismatch.rst`.
+<!-- results table: written by tools/results_table.py -->
+| Row | Limit | Figure, worst (range) | Where | Status | Source |
+|---|---|---|---|---|---|
+| Input offset after calibration, magnitude, at the calibration temperature (offset) | at most 1000 | 105.5 uV (1.63 to 105.5) | ff_hot sample 12 | met | extracted core |
+| Input offset after calibration, stretch goal (offset_stretch) | at most 400 | 105.5 uV (1.63 to 105.5) | ff_hot sample 12 | met, stretch | extracted core |
+| Input offset before calibration (trim code at mid-scale), magnitude, reported (offset_untrimmed) | no limit | 467.18 uV (17.17 to 1286.1) | tt sample 1 | reported, stretch | extracted core |
+| Clock cycles from enable to DONE (done_cycles) | at most 112 | 102.5 cycles | tt sample 1 | met | extracted core |
+| Gain after calibration, slope between 20 and 80 mV inputs (gain) | at least 7.92, at most 8.08 | 8.0187 V/V (7.9824 to 8.0187) | tt sample 8 | met | extracted core |
+| Gain after calibration at the typical corner, no mismatch (gain_tt) | at least 7.92, at most 8.08 | 7.9989 V/V | tt | met | extracted core |
+| Analog supply power at 50 mV input after calibration, clock stopped (power) | at most 10 | 4.6887 uW | tt | met | extracted core |
+| Phase margin of the gain-8 loop with 5 pF load, by loop-gain injection (phase_margin) | at least 60 | 73.91 deg (73.91 to 118.42) | ff_hot vin=0.1 | met | extracted core |
+| Open-loop DC gain over the 10 to 100 mV input range, loaded by the feedback network and 5 pF (dc_gain) | at least 70 | 79.909 dB (79.909 to 97.077) | ff_hot vin=0.01 | met | extracted core |
+| Settling to 0.1% after a 50 mV input step, worst of rising and falling (settling) | at most 25 | 9.08 us (6.62 to 9.08) | tt | met | extracted core |
+| Input-referred noise density at 1 kHz, from .noise in the gain-8 loop (noise) | at most 120 | 204.89 nV/rtHz (143.71 to 204.89) | ff_hot | missed, stretch | extracted core |
+| Largest output difference between model and transistors at 20 and 80 mV inputs, same trim code (model_agreement) | at most 1000 | 101.73 uV (7.194 to 101.73) | ff_hot | met | model against extracted core |
+| Failed checks of the self-checking calibration-logic testbench (logic_bench) | at most 0 | 0 checks | tt | met | RTL, Icarus |
+| Outputs unknown after reset in Icarus (logic_reset) | at most 0 | 0 outputs | tt | met | RTL, Icarus |
+| Detailed-routing violations of the calibration logic in the stock flow (flow_routing) | at most 0 | 0 violations | tt | met | routed logic, OpenROAD |
+| Worst setup or hold slack at the slow corner with 5% derate (flow_slack_slow) | at least 0 | 0.371 ns | tt | met | routed logic, OpenROAD |
+| Worst setup or hold slack at the fast corner with 5% derate (flow_slack_fast) | at least 0 | 0.128 ns | tt | met | routed logic, OpenROAD |
+| Least source-drain voltage of the input devices at the end of calibration, both inputs on SNSN (headroom_ut) | at least 4 | 6.87 U_T (6.87 to 9.55) | ff_hot sample 1 | met | extracted core |
+| Distance of the free plate of Cc from the nearer rail during calibration (plate_headroom) | at least 0 | 200.9 mV (200.9 to 427.5) | ff_hot sample 15 | met | extracted core |
+| R_Z gm2 from the operating point, so the nulling zero stays in the left half-plane (nulling_ratio) | at least 1.5 | 3.18 V/V (3.18 to 57.375) | ff_hot vin=0.1 | met | extracted core |
+| Phase margin of each regulated cascode's auxiliary loop, in operation at 50 mV and with CAL high (local_loop_margin) | at least 60 | 82.78 deg (82.78 to 86.6) | ff_hot cal=0 | met | schematic copy |
+| Input offset that the open plate clamp leaves after calibration, from its leak at 20 and 80 mV input (clamp_leak_offset) | at most 20 | 1.9833 uV (1.6884 to 1.9833) | ff_hot sample 19 | met | schematic copy |
+| Widest distance of a calibrated code edge from its static null, so no decision is left to settling (trim_unsure_zone) | at most 0.1 | 0.012 LSB | tt | met | schematic copy |
+| Input offset after calibration with SNSN 10 mV above VSS, OUT measured against SNSN (offset_snsn) | at most 1000 | 29.74 uV | tt vsnsn=0.01 | met | extracted core |
+| EN raised before IBIAS flows: DONE and SAT both high (3) after the first search (late_bias_saturates) | at least 3, at most 3 | 3 flags | tt | met | extracted core |
+| After IBIAS flows and EN is toggled: DONE high and SAT low (1) (late_bias_retry) | at least 1, at most 1 | 1 flags | tt | met | extracted core |
+| Input offset after the retried calibration (late_bias_offset) | at most 1000 | 29.6 uV | tt | met | extracted core |
+| Open-loop DC gain of the drawn core over the 10 to 100 mV input range, fed by the bias block and loaded by the feedback network and 5 pF (core_dc_gain) | at least 70 | 79.909 dB (79.909 to 97.077) | ff_hot vin=0.01 | met | extracted core |
+<!-- end of results table -->
 
-The local_loop, clamp_leak and trim_transfer benches break or probe the op-amp inside a
-copy of the core that our generators write from the schematic, so their figures are
-schematic figures in both runs.
+Both configurations ended in `SIGNOFF PASS`, and the faults check caught every planted
+fault: the inverted detector sense (292 failed checks), the DAC bit with another bit's
+finger count (11205 uV of model disagreement at ff_hot), MZ of another unit (R_Z gm2 of
+0.697 at ff_hot and 100 mV) and the wrong tie strips (DRC).
 
-| Row | Limit | Schematic | Extracted | Bench |
-|---|---|---|---|---|
-| Gain, typical corner (gain_tt) | 7.92 to 8.08 | 7.99881 | 7.99885 | full, tt |
-| Gain after calibration (gain) | 7.92 to 8.08 | 7.99805 to 7.99881 | 7.9824 to 8.0187, x 20 | full |
-| Offset after calibration (offset) | at most 1000 uV | 54.9 uV worst (ss_cold) | 105.5 uV worst (ff_hot sample 12), x 20 | full |
-| Offset stretch (offset_stretch) | at most 400 uV | met, as above | met, 105.5 uV | full |
-| Offset before calibration, trim at mid-scale | reported | 33.4 to 185.1 uV | 17.2 to 1286.1 uV, x 20 | full |
-| Clock cycles from EN to DONE (done_cycles) | at most 112 | 102.5 | 102.5, x 20 | full |
-| Analog supply power at 50 mV, clock stopped (power) | at most 10 uW | 4.69 uW (5.24 uW at ff_hot) | 4.69 uW | full, tt |
-| Phase margin, gain-8 loop, 5 pF (phase_margin) | at least 60 deg | 75.6 deg worst (ff_hot, 100 mV) | 73.9 deg worst (ff_hot, 100 mV) | loop at 10, 50, 100 mV |
-| Open-loop DC gain (dc_gain) | at least 70 dB | 79.7 dB worst (ff_hot, 10 mV) | 79.9 dB worst (ff_hot, 10 mV) | openloop at 10, 50, 100 mV |
-| Settling to 0.4 mV, 25-75-25 mV steps (settling) | at most 25 us | 9.18 us worst (ff_hot) | 9.08 us worst (tt) | step |
-| Input noise at 1 kHz (noise, stretch) | at most 120 nV/rtHz | 142.8 to 204.2 nV/rtHz, missed | 143.7 to 204.9 nV/rtHz, missed | noise |
-| R_Z gm2 of MZ and M6 (project row nulling_ratio) | at least 1.5 | 3.08 to 55.9 | 3.18 to 57.4 | loop at 10, 50, 100 mV |
-| Least VSD of the input pair at 0 V common mode (headroom_ut) | at least 4 U_T | 6.95 U_T worst (ff_hot) | 6.87 U_T worst (ff_hot), x 20 | full |
-| Cc plate distance from the rails during calibration (plate_headroom) | at least 0 mV | 218.0 mV worst (ff_hot) | 200.9 mV worst (ff_hot), x 20 | full |
-| Offset with SNSN 10 mV above VSS, OUT against SNSN (offset_snsn) | at most 1000 uV | 33.3 uV at tt | 29.7 uV | full, tt |
-| EN before IBIAS: DONE and SAT after the first search (late_bias_saturates) | both high | both high | both high | late_bias, tt |
-| After EN toggles: DONE without SAT (late_bias_retry) | DONE only | DONE only | DONE only | late_bias, tt |
-| Offset after the retried calibration (late_bias_offset) | at most 1000 uV | 33.2 uV at tt | 29.6 uV | late_bias, tt |
-| Regulated-cascode loop margin (project row local_loop_margin) | at least 60 deg | 82.8 deg worst (ff_hot, in operation) | schematic copy | local_loop, CAL low and high |
-| Offset left by the open plate clamp (project row clamp_leak_offset) | at most 20 uV | 1.98 uV worst, 20 samples | schematic copy | clamp_leak, ff_hot |
-| Calibrated code edge from its static null (project row trim_unsure_zone) | at most 0.1 LSB | 0.012 LSB | schematic copy | trim_transfer |
-| Open-loop DC gain of the core alone (core_dc_gain, `signoff/core.toml`) | at least 70 dB | 79.7 dB worst | 79.9 dB worst (ff_hot, 10 mV) | core_openloop |
-
-The schematic run applied gain_tt and power at every corner because its corners were
-named on the command line. Its figures at tt are the ones to compare.
-
-The noise stretch row gates nothing and stays missed (`signoff/pending`). Rows not built
-yet (model agreement, logic bench, reset test and flow rows) are listed in
-`signoff/pending` with the parts that carry them. Design failures met on the way are in
-`doc/failures.rst`, the design reviews in `doc/design_review.rst`, the crossing runs in
-`doc/crossings.rst`, the 100-sample mismatch runs in `doc/mismatch.rst` and the layout in
-`doc/layout.rst`.
+The noise stretch row gates nothing and stays missed (`signoff/pending`). Design failures
+met on the way are in `doc/failures.rst`, the design reviews in `doc/design_review.rst`,
+the crossing runs in `doc/crossings.rst`, the 100-sample mismatch runs in
+`doc/mismatch.rst`, the calibration yield in `doc/yield.rst`, the flow in `doc/flow.rst`
+and the layout in `doc/layout.rst`.
 
 ### Trim window
 
@@ -97,9 +102,10 @@ with each decision starting from where the last one left OUT the unsure zone was
 
 One run of the full bench (1.35 ms of the whole circuit with the calibration logic in
 d_cosim) takes about 3.3 minutes of CPU at tt on the extracted core, twice the
-schematic's. The whole of `.ci/run` above took 71 minutes on this machine's 8 cores while
-other simulations shared them (328 minutes of CPU), most of it the 62 full runs and the
-three trim_transfer runs.
+schematic's. The whole of `.ci/run` above took 44 minutes on this machine's 8 cores (293 minutes of
+CPU), most of it the 62 full runs and the three trim_transfer runs. The model bench takes
+about 40 s of CPU a corner, the logic testbench and reset test a few seconds, and the flow
+about 90 s on two cores.
 
 ## Layout
 
