@@ -14,13 +14,18 @@ class MeasurementError(Exception):
 
 # LOG PARSING
 
-def read_figures(text, names):
-    """Return the last value printed as `name = number` for each name."""
+def read_figures(text, names, once=False, pattern=FIGURE_LINE):
+    """Return the last value printed as `name = number` for each name.
+
+    With once, a name printed twice is an error.
+    """
     found = {}
     for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
+        match = pattern.match(line)
         if not match or match.group(1) not in names:
             continue
+        if once and match.group(1) in found:
+            raise MeasurementError(f"{match.group(1)} printed twice")
         try:
             value = float(match.group(2))
         except ValueError as error:

@@ -341,11 +341,11 @@ def main():
         blocks, small_signal_gain = block_parameters(folder, header, netlist, corner, supply, temperature)
         parameters.save(blocks, folder / "parameters.json")
         model = parameters.load(folder / "parameters.json")
-        report(model, small_signal_gain)
+        code = equations.search(model)
+        report(model, small_signal_gain, code)
         if sample:
             print(f"mismatch sample {sample}: the whole circuit draws its own mismatch, so it is not compared")
             return 0
-        code = equations.search(model)
         codes = sorted({code, *COMPARED_CODES})
         circuit = spice.run(folder, "circuit",
                             spice.compose("circuit", [header, netlist, spice.ROOT / "cells" / "sense_top.spice"],
@@ -358,11 +358,10 @@ def main():
     return 0
 
 
-def report(model, small_signal_gain):
-    code = equations.search(model)
+def report(model, small_signal_gain, code):
     figures = {
         "raw_offset_uv": model.operation.offset * 1e6,
-        "trimmed_offset_uv": equations.trimmed_offset(model) * 1e6,
+        "trimmed_offset_uv": equations.offset(model.operation, code) * 1e6,
         "code": code,
         "sat": int(equations.saturated(code)),
         "lsb_uv": equations.lsb(model.operation) * 1e6,

@@ -1,8 +1,9 @@
-import math
 import os
 import re
 import subprocess
 from pathlib import Path
+
+from luzsensetrim import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "benches" / "model"
@@ -24,25 +25,10 @@ def read_figures(text, names):
     A name printed twice, a value that is not a finite number or a name that is never
     printed is an error, because ngspice keeps the old value of a failed measure.
     """
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, word = match.groups()
-        if name in found:
-            raise SimulationError(f"{name} printed twice")
-        try:
-            value = float(word)
-        except ValueError as error:
-            raise SimulationError(f"garbled figure line: {line.strip()}") from error
-        if not math.isfinite(value):
-            raise SimulationError(f"figure is not finite: {line.strip()}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SimulationError("missing figures: " + ", ".join(missing))
-    return found
+    try:
+        return measure.read_figures(text, names, once=True, pattern=FIGURE)
+    except measure.MeasurementError as error:
+        raise SimulationError(str(error)) from error
 
 
 def simulator_errors(text):

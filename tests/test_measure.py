@@ -224,3 +224,10 @@ def test_nulling_ratio_rejects_swapped_nodes_and_bad_sweep():
         nulling_ratio(frequency, v_out1, v_z, v_out, i_ccref, 1e9)
     with pytest.raises(MeasurementError):
         nulling_ratio(frequency, v_out1, v_z, v_out, i_ccref, 20)
+
+
+def test_read_figures_once_refuses_a_repeated_name():
+    text = "out_low = 1.0\nout_low = 2.5e-1\n"
+    with pytest.raises(MeasurementError, match="printed twice"):
+        measure.read_figures(text, ["out_low"], once=True)
+    assert measure.read_figures(text, ["out_low"]) == {"out_low": 0.25}

@@ -11,6 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from luzsensetrim.measure import MeasurementError, read_figures  # noqa: E402
 from model import calibration_yield, equations  # noqa: E402
 from model.parameters import ParameterError  # noqa: E402
 
@@ -32,26 +33,14 @@ def table(path, columns):
     return data
 
 
-def figures(path):
-    """The name = number lines of a run's log."""
+def figure(path, name):
+    """One `name = number` figure of a run's log."""
     if not path.is_file():
         raise CurveError(f"missing {path}")
-    found = {}
-    for line in path.read_text().splitlines():
-        name, sep, value = line.partition("=")
-        if sep:
-            try:
-                found[name.strip()] = float(value)
-            except ValueError:
-                continue
-    return found
-
-
-def figure(path, name):
-    found = figures(path)
-    if name not in found:
-        raise CurveError(f"{path} has no {name}")
-    return found[name]
+    try:
+        return read_figures(path.read_text(), [name])[name]
+    except MeasurementError as error:
+        raise CurveError(f"{path}: {error}") from error
 
 
 def label(axis, x, y, title):
