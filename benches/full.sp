@@ -56,6 +56,8 @@ meas tran out_low_raw avg out_rel from=40u to=50u
 meas tran vin_low_raw avg vin_rel from=40u to=50u
 meas tran out_high_raw avg out_rel from=85u to=95u
 meas tran vin_high_raw avg vin_rel from=85u to=95u
+meas tran out_low_raw_pp pp out_rel from=40u to=50u
+meas tran out_high_raw_pp pp out_rel from=85u to=95u
 
 * CALIBRATION
 let enable_level = v(en_src) / (v(vddd) + 1e-3)
@@ -84,6 +86,12 @@ meas tran out_low avg out_rel from=1.16m to=1.18m
 meas tran vin_low avg vin_rel from=1.16m to=1.18m
 meas tran out_high avg out_rel from=1.235m to=1.255m
 meas tran vin_high avg vin_rel from=1.235m to=1.255m
+
+* PEAK-TO-PEAK OF OUT in the trimmed and power windows, so that a part in a limit cycle cannot pass on
+* its average
+meas tran out_low_pp pp out_rel from=1.16m to=1.18m
+meas tran out_high_pp pp out_rel from=1.235m to=1.255m
+meas tran out_power_pp pp out_rel from=1.30m to=1.35m
 
 * POWER, clock stopped, 50 mV
 meas tran supply_current avg i(vdda) from=1.30m to=1.35m

@@ -69,5 +69,7 @@ meas tran out_low avg out_rel from=2.34m to=2.36m
 meas tran vin_low avg vin_rel from=2.34m to=2.36m
 meas tran out_high avg out_rel from=2.43m to=2.45m
 meas tran vin_high avg vin_rel from=2.43m to=2.45m
+meas tran out_low_pp pp out_rel from=2.34m to=2.36m
+meas tran out_high_pp pp out_rel from=2.43m to=2.45m
 .endc
 .end

@@ -4,10 +4,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luzsensetrim.measure import offset_and_gain, read_figures  # noqa: E402
+from luzsensetrim.measure import largest, offset_and_gain, read_figures  # noqa: E402
 
 NAMES = ["first_done", "first_sat", "first_code", "retry_done", "retry_sat", "retry_code",
-         "out_low", "vin_low", "out_high", "vin_high"]
+         "out_low", "vin_low", "out_high", "vin_high", "out_low_pp", "out_high_pp"]
 
 
 def main():
@@ -20,6 +20,7 @@ def main():
     print(f"retry_code = {figures['retry_code']:.0f}")
     print(f"retry_offset_uv = {abs(offset) * 1e6:.2f}")
     print(f"retry_gain = {gain:.5f}")
+    print(f"retry_out_pp_uv = {largest(figures['out_low_pp'], figures['out_high_pp']) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

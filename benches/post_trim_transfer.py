@@ -4,12 +4,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luzsensetrim.measure import read_trim_transfer, trim_transfer  # noqa: E402
+from luzsensetrim.measure import largest, read_swings, read_trim_transfer, trim_transfer  # noqa: E402
 
 
 def main():
     log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    nulls, calibrations = read_trim_transfer(log.read_text())
+    text = log.read_text()
+    nulls, calibrations = read_trim_transfer(text)
+    swings = read_swings(text)
     result = trim_transfer(nulls, calibrations)
     lsb = result["lsb"]
 
@@ -22,6 +24,7 @@ def main():
     widest = max(result["zones"].values())
     print(f"unsure_uv = {widest * 1e6:.2f}")
     print(f"unsure_lsb = {widest / lsb:.3f}")
+    print(f"out_pp_uv = {largest(*swings) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -161,9 +161,12 @@ while index < slots
   meas tran out_high avg v(out) from=$&high_from to=$&high_to
   meas tran snsn_high avg v(snsn) from=$&high_from to=$&high_to
   meas tran snsp_high avg v(snsp) from=$&high_from to=$&high_to
+  meas tran out_low_pp pp v(out) from=$&low_from to=$&low_to
+  meas tran out_high_pp pp v(out) from=$&high_from to=$&high_to
   let done_now = done_level / v(vddd)[0]
   set code = "$&trim_code"
   echo "calibration $&applied $&trim_code $&done_now $&out_low $&snsn_low $&snsp_low $&out_high $&snsn_high $&snsp_high"
+  echo "swing $&out_low_pp $&out_high_pp"
   setplot const
 
   let edge = floor(index / steps)

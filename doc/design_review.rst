@@ -112,7 +112,8 @@ circuit. No limit was eased. Project rows named here are in
    * - M7
      - The trim sign was unstated.
      - minor
-     - A set bit sinks at Y and raises OUT, so a high DET clears the trial bit.
+     - A set bit sources its units into X and raises OUT, so a high DET clears the
+       trial bit.
      - ``tests/test_cosim.py`` with the detector held low and high, and the ``full``
        bench.
    * - S1

@@ -158,6 +158,21 @@ def settling_time(time, value, step_time, end_time, band):
     return settled
 
 
+def overshoot(time, value, step_time, end_time, rising):
+    """How far value passes its value at end_time after a step, in the step's direction.
+
+    A trace that approaches its final value from one side gives zero.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    window = (time >= step_time) & (time <= end_time)
+    if np.count_nonzero(window) < 3:
+        raise MeasurementError("too few points in the overshoot window")
+    v = value[window]
+    beyond = v.max() - v[-1] if rising else v[-1] - v.min()
+    return max(beyond, 0.0)
+
+
 # CALIBRATION STATE
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
@@ -190,6 +205,13 @@ def least(*values):
     if not values:
         raise MeasurementError("no values")
     return min(values)
+
+
+def largest(*values):
+    """The largest of several swings."""
+    if not values:
+        raise MeasurementError("no values")
+    return max(values)
 
 
 def slowest(*times):
@@ -233,6 +255,25 @@ def read_trim_transfer(text):
     if not calibrations:
         raise MeasurementError("no calibrations")
     return nulls, calibrations
+
+
+def read_swings(text):
+    """Peak-to-peak values of OUT from `swing LOW HIGH` lines, one line a calibration."""
+    swings = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "swing":
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError as error:
+            raise MeasurementError(f"garbled swing line: {line.strip()}") from error
+        if len(values) != 2 or not all(math.isfinite(value) and value >= 0 for value in values):
+            raise MeasurementError(f"garbled swing line: {line.strip()}")
+        swings.extend(values)
+    if not swings:
+        raise MeasurementError("no swing lines")
+    return swings
 
 
 def whole_code(value):

@@ -154,6 +154,44 @@ def test_settling_counts_from_the_step_and_needs_a_settled_end():
         measure.settling_time(time, step, 39.999e-6, 40e-6, 0.4e-3)
 
 
+def underdamped_step(time, start, final, zeta, omega):
+    """Second-order step response from start to final, with its known overshoot fraction."""
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    phase = math.acos(zeta)
+    shape = 1 - np.exp(-zeta * omega * time) * np.sin(damped * time + phase) / math.sqrt(1 - zeta ** 2)
+    return start + (final - start) * shape, math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2))
+
+
+def test_overshoot_of_underdamped_edges():
+    time = np.linspace(0, 50e-6, 50001)
+    rising, fraction = underdamped_step(time, 0.2, 0.6, 0.3, 2 * math.pi * 200e3)
+    falling, _ = underdamped_step(time, 0.6, 0.2, 0.3, 2 * math.pi * 200e3)
+    assert fraction == pytest.approx(0.372, rel=0.01)
+    assert measure.overshoot(time, rising, 0.0, 50e-6, True) == pytest.approx(0.4 * fraction, rel=0.01)
+    assert measure.overshoot(time, falling, 0.0, 50e-6, False) == pytest.approx(0.4 * fraction, rel=0.01)
+
+
+def test_overshoot_of_a_swapped_edge_is_the_whole_step():
+    time = np.linspace(0, 50e-6, 50001)
+    rising, fraction = underdamped_step(time, 0.2, 0.6, 0.3, 2 * math.pi * 200e3)
+    assert measure.overshoot(time, rising, 0.0, 50e-6, False) == pytest.approx(0.4, rel=0.01)
+
+
+def test_overshoot_of_a_monotonic_edge_is_zero_and_needs_points():
+    time = np.linspace(0, 40e-6, 4001)
+    falling = 0.6 - 0.4 * (1 - np.exp(-time / 1e-6))
+    assert measure.overshoot(time, falling, 0.0, 40e-6, False) == 0.0
+    with pytest.raises(MeasurementError):
+        measure.overshoot(time, falling, 39.999e-6, 40e-6, False)
+
+
+def test_largest_in_either_order():
+    assert measure.largest(0.05e-3, 47e-3) == 47e-3
+    assert measure.largest(47e-3, 0.05e-3) == 47e-3
+    with pytest.raises(MeasurementError):
+        measure.largest()
+
+
 # CALIBRATION STATE
 
 def test_thermal_voltage_at_room_and_hot():

@@ -18,7 +18,8 @@ def case():
 
 # KNOWN ANSWER
 # The case has nulls 130 uV apart, residuals between -72 and +62 uV, and edge brackets of
-# [-10, -5], [-135, -128] and [-262, -250] uV against nulls at 0, -130 and -260 uV.
+# [-10, -5], [-135, -128] and [-262, -250] uV against nulls at 0, -130 and -260 uV. Its widest
+# swing of OUT is 47 uV, in the low window of the third calibration.
 
 def test_lsb_window_and_zones_of_the_case():
     result = measure.trim_transfer(*case())
@@ -36,7 +37,7 @@ def run_post(tmp_path, text):
     result = subprocess.run([sys.executable, str(ROOT / "benches/post_trim_transfer.py")],
                             env=environment, capture_output=True, text=True, check=True)
     return measure.read_figures(result.stdout, ["lsb_uv", "window_low_uv", "window_high_uv",
-                                                "unsure_uv", "unsure_lsb"])
+                                                "unsure_uv", "unsure_lsb", "out_pp_uv"])
 
 
 def test_post_script_prints_the_case(tmp_path):
@@ -46,6 +47,7 @@ def test_post_script_prints_the_case(tmp_path):
     assert figures["window_high_uv"] == pytest.approx(62.0, abs=0.1)
     assert figures["unsure_uv"] == pytest.approx(12.0, abs=0.01)
     assert figures["unsure_lsb"] == pytest.approx(12 / 130, abs=0.001)
+    assert figures["out_pp_uv"] == pytest.approx(47.0, abs=0.001)
 
 
 # ORDER
@@ -56,6 +58,7 @@ def test_post_script_takes_the_widest_zone_in_either_order(tmp_path):
     assert figures["unsure_uv"] == pytest.approx(12.0, abs=0.01)
     assert figures["window_low_uv"] == pytest.approx(-72.0, abs=0.1)
     assert figures["window_high_uv"] == pytest.approx(62.0, abs=0.1)
+    assert figures["out_pp_uv"] == pytest.approx(47.0, abs=0.001)
 
 
 def test_results_do_not_depend_on_the_order_of_lines():
@@ -125,3 +128,14 @@ def test_nulls_that_rise_with_the_code_fail():
     nulls, calibrations = case()
     with pytest.raises(MeasurementError):
         measure.trim_transfer({33: nulls[35], 34: nulls[34], 35: nulls[33]}, calibrations)
+
+
+def test_swings_of_the_case_and_bad_swing_lines():
+    swings = measure.read_swings(CASE.read_text())
+    assert len(swings) == 14
+    assert max(swings) == pytest.approx(47e-6)
+    for bad in ("swing 1e-08", "swing 1e-08 abc", "swing 1e-08 -2e-08", "swing nan 1e-08"):
+        with pytest.raises(MeasurementError):
+            measure.read_swings(CASE.read_text() + bad + "\n")
+    with pytest.raises(MeasurementError):
+        measure.read_swings("calibration -2e-05 33 1 0.1596 1e-06 0.02 0.6396 1e-06 0.08\n")
