@@ -5,7 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luzsensetrim.measure import nulling_ratio, phase_margin, read_table, tian_loop_gain  # noqa: E402
+from luzsensetrim.measure import (  # noqa: E402
+    nulling_ratio, plateau, read_table, tian_loop_gain, unity_crossings)
 
 
 def main():
@@ -19,10 +20,12 @@ def main():
     v_z = data[:, 21] + 1j * data[:, 23]
     i_ccref = data[:, 25] + 1j * data[:, 27]
     loop = tian_loop_gain(vx_voltage, ix_voltage, vx_current, ix_current)
-    crossover, margin = phase_margin(frequency, loop)
+    crossings = unity_crossings(frequency, loop)
     print(f"loop_dc_db = {20 * math.log10(abs(loop[0])):.2f}")
-    print(f"crossover_khz = {crossover / 1e3:.2f}")
-    print(f"pm_deg = {margin:.2f}")
+    print(f"crossover_khz = {crossings[0][0] / 1e3:.2f}")
+    print(f"crossings = {len(crossings)}")
+    print(f"pm_deg = {min(margin for _, margin in crossings):.2f}")
+    print(f"plateau = {plateau(frequency, loop):.4f}")
 
     gm2, resistance, ratio = nulling_ratio(frequency, v_out1, v_z, vx_current, i_ccref, 1e4)
     print(f"gm2_us = {gm2 * 1e6:.3f}")

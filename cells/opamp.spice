@@ -65,10 +65,50 @@ xm6_12 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xm7 OUT VBP VDDA VDDA sg13_lv_pmos w=32u l=4u ng=8        $ 2 uA, 4u fingers as in the VBP reference
 
 * COMPENSATION
-* Two MRU give R_Z gm2 = k of 3.1 to 6.8 at 100 mV input, where k is least.
+* One MRU gives R_Z gm2 = k of 2.7 or more at ff_hot and 100 mV input, where k is least. At the
+* low end of the input OUT1 rises above the replica level and MZ alone runs away, so the ceiling
+* below caps R_Z and with it the loop gain above the nulling zero, gm1 (R_Z - 1/gm2) / 8.
 xcc Z OUT cap_cmim w=26u l=26u                            $ 1.0 pF, bottom plate on the driven node
-xmz_1 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u               $ MRU, repeated so R_Z tracks the replica MR
-xmz_2 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u
+
+* NULLING RESISTOR
+xmz_1 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u               $ one MRU, tracks the replica MR
+
+* CEILING
+* The segment count sets RF. With the switch, RF must stay below 4/gm1 + 1/gm2 at ss_cold with
+* wcs resistors, 459 kOhm today: 30 segments give 403 kOhm there and the switch 57 kOhm.
+xrf_1 Z RF1 VSS rppd w=0.5u l=24u          $ 48 squares, 12.3 kOhm at tt
+xrf_2 RF1 RF2 VSS rppd w=0.5u l=24u
+xrf_3 RF2 RF3 VSS rppd w=0.5u l=24u
+xrf_4 RF3 RF4 VSS rppd w=0.5u l=24u
+xrf_5 RF4 RF5 VSS rppd w=0.5u l=24u
+xrf_6 RF5 RF6 VSS rppd w=0.5u l=24u
+xrf_7 RF6 RF7 VSS rppd w=0.5u l=24u
+xrf_8 RF7 RF8 VSS rppd w=0.5u l=24u
+xrf_9 RF8 RF9 VSS rppd w=0.5u l=24u
+xrf_10 RF9 RF10 VSS rppd w=0.5u l=24u
+xrf_11 RF10 RF11 VSS rppd w=0.5u l=24u
+xrf_12 RF11 RF12 VSS rppd w=0.5u l=24u
+xrf_13 RF12 RF13 VSS rppd w=0.5u l=24u
+xrf_14 RF13 RF14 VSS rppd w=0.5u l=24u
+xrf_15 RF14 RF15 VSS rppd w=0.5u l=24u
+xrf_16 RF15 RF16 VSS rppd w=0.5u l=24u
+xrf_17 RF16 RF17 VSS rppd w=0.5u l=24u
+xrf_18 RF17 RF18 VSS rppd w=0.5u l=24u
+xrf_19 RF18 RF19 VSS rppd w=0.5u l=24u
+xrf_20 RF19 RF20 VSS rppd w=0.5u l=24u
+xrf_21 RF20 RF21 VSS rppd w=0.5u l=24u
+xrf_22 RF21 RF22 VSS rppd w=0.5u l=24u
+xrf_23 RF22 RF23 VSS rppd w=0.5u l=24u
+xrf_24 RF23 RF24 VSS rppd w=0.5u l=24u
+xrf_25 RF24 RF25 VSS rppd w=0.5u l=24u
+xrf_26 RF25 RF26 VSS rppd w=0.5u l=24u
+xrf_27 RF26 RF27 VSS rppd w=0.5u l=24u
+xrf_28 RF27 RF28 VSS rppd w=0.5u l=24u
+xrf_29 RF28 RF29 VSS rppd w=0.5u l=24u
+xrf_30 RF29 ZF VSS rppd w=0.5u l=24u
+* The ceiling opens while CAL is high, as MZ does. Left connected, it would load OUT1 from the
+* clamped plate, and the search would trim that load as if it were offset.
+xmzs ZF CALB OUT1 VSS sg13_lv_nmos w=3u l=0.13u           $ OUT1 near 0.5 V at ss_cold; 0.3u let the margin fall to 31 deg
 
 * REPLICA
 * Placed beside M6 and MZ so that R_Z tracks gm2 across the die. The bias block feeds GZSTACK

@@ -111,6 +111,89 @@ def phase_margin(frequency, loop_gain):
     return crossover, 180.0 + math.degrees(phase_at)
 
 
+def unity_crossings(frequency, loop_gain):
+    """Frequency and phase margin at every crossing of |T| = 1, in rising frequency.
+
+    The phase is unwrapped from the lowest frequency, so a crossing that lies past
+    -180 degrees has a negative margin. The gain must start above one, as negative
+    feedback, and end below one.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain)
+    if frequency.size < 3 or loop_gain.shape != frequency.shape:
+        raise MeasurementError("too few points, or frequency and loop gain of unequal length")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("frequencies must be positive and rising")
+    magnitude = np.abs(loop_gain)
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude == 0):
+        raise MeasurementError("loop gain that is zero or not finite")
+    if magnitude[0] <= 1:
+        raise MeasurementError("loop gain below one at the lowest frequency")
+    if magnitude[-1] >= 1:
+        raise MeasurementError("loop gain still one or more at the highest frequency")
+    phase = np.unwrap(np.angle(loop_gain))
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasurementError("loop gain is not negative feedback at the lowest frequency")
+
+    log_m = np.log(magnitude)
+    log_f = np.log(frequency)
+    above = log_m > 0
+    crossings = []
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        fraction = -log_m[index] / (log_m[index + 1] - log_m[index])
+        crossover = math.exp(log_f[index] + fraction * (log_f[index + 1] - log_f[index]))
+        phase_at = phase[index] + fraction * (phase[index + 1] - phase[index])
+        crossings.append((crossover, 180.0 + math.degrees(phase_at)))
+    return crossings
+
+
+# Every loop here falls as an integrator through |T| = 10, so f |T| there is the unity frequency
+# f_u that the loop would have without the nulling zero. The zero adds a flat term P in quadrature,
+# |T|^2 = (f_u/f)^2 + P^2, which is read from twice to twenty times f_u, above the knee and below
+# the far poles. Reading it from f_u and not from the crossover keeps a plateau above one in view.
+INTEGRATOR_LEVEL = 10.0
+PLATEAU_START = 2.0
+PLATEAU_END = 20.0
+
+
+def integrator_unity(frequency, loop_gain):
+    """f |T| where |T| first falls to INTEGRATOR_LEVEL."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(loop_gain))
+    below = np.nonzero(magnitude <= INTEGRATOR_LEVEL)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasurementError(f"loop gain does not fall through {INTEGRATOR_LEVEL:g} in the sweep")
+    index = below[0]
+    log_f = np.log(frequency[index - 1:index + 1])
+    log_m = np.log(magnitude[index - 1:index + 1])
+    fraction = (math.log(INTEGRATOR_LEVEL) - log_m[0]) / (log_m[1] - log_m[0])
+    return INTEGRATOR_LEVEL * math.exp(log_f[0] + fraction * (log_f[1] - log_f[0]))
+
+
+def plateau(frequency, loop_gain):
+    """Level P at which the nulling zero flattens the loop gain, gm1 (R_Z - 1/gm2) / 8.
+
+    P is the largest sqrt(|T|^2 - (f_u/f)^2) between PLATEAU_START and PLATEAU_END times
+    f_u, and zero where the far poles keep |T| below the integrator throughout. Where |T|
+    rises back through one, P is at least the highest |T| past that crossing.
+    """
+    crossings = unity_crossings(frequency, loop_gain)
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(loop_gain))
+    unity = integrator_unity(frequency, loop_gain)
+    if frequency[-1] < PLATEAU_END * unity:
+        raise MeasurementError("the sweep ends before the plateau span")
+    span = (frequency >= PLATEAU_START * unity) & (frequency <= PLATEAU_END * unity)
+    if np.count_nonzero(span) < 5:
+        raise MeasurementError("too few points in the plateau span")
+
+    excess = magnitude[span] ** 2 - (unity / frequency[span]) ** 2
+    level = math.sqrt(max(excess.max(), 0.0))
+    if len(crossings) > 1:
+        level = max(level, magnitude[frequency >= crossings[1][0]].max())
+    return level
+
+
 def nulling_ratio(frequency, v_out1, v_z, v_out, i_ccref, branch_frequency):
     """R_Z gm2 of the second stage from the loop bench's current run.
 

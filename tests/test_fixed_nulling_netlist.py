@@ -11,7 +11,9 @@ import fixed_nulling_netlist  # noqa: E402
 OPAMP = """.subckt opamp VDDA VSS OUT OUT1 Z
 xm6_1 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmz_1 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u
-xmz_2 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u
+xrf_1 Z RF1 VSS rppd w=0.5u l=24u
+xrf_2 RF1 ZF VSS rppd w=0.5u l=24u
+xmzs ZF CALB OUT1 VSS sg13_lv_nmos w=3u l=0.13u
 xmr_1 GZSTACK GZSTACK VZR VSS sg13_lv_nmos w=1u l=1u
 .ends opamp
 """
@@ -29,7 +31,7 @@ xswitch VDDA VSS SNSP SNSN TAP INP INN CAL cal_switch
 def test_mz_becomes_two_legs_from_z_to_out1():
     text = fixed_nulling_netlist.fixed_nulling(OPAMP, CORE, TOP)
     words = [line.split() for line in text.splitlines() if line.strip()]
-    assert not any(w[0].startswith("xmz") for w in words)
+    assert not any(w[0].startswith(("xmz", "xrf")) for w in words)
     legs = [w for w in words if w[0].startswith("xrz")]
     assert [w[1:3] for w in legs] == [["Z", "RZ_MID"], ["RZ_MID", "OUT1"]]
     assert all(w[4] == "rppd" for w in legs)
@@ -45,7 +47,12 @@ def test_each_level_points_at_the_copy_below():
 
 def test_a_missing_unit_fails():
     with pytest.raises(SystemExit):
-        fixed_nulling_netlist.fixed_nulling(OPAMP.replace("xmz_2", "xmq_2"), CORE, TOP)
+        fixed_nulling_netlist.fixed_nulling(OPAMP.replace("xmz_1", "xmq_1"), CORE, TOP)
+
+
+def test_a_missing_ceiling_switch_fails():
+    with pytest.raises(SystemExit):
+        fixed_nulling_netlist.fixed_nulling(OPAMP.replace("xmzs", "xmqs"), CORE, TOP)
 
 
 def test_a_unit_on_other_nets_fails():

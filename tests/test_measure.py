@@ -126,6 +126,94 @@ def test_phase_margin_rejects_positive_feedback_and_no_crossing():
         measure.phase_margin(frequency, loop / 1e4)
 
 
+def nulled_loop(frequency, unity, zero, far_pole):
+    """An integrator with a nulling zero and two far poles, plateau unity / zero."""
+    s = 2j * math.pi * frequency
+    return (2 * math.pi * unity / (s + 2 * math.pi * 10.0)) * (1 + s / (2 * math.pi * zero)) \
+        / (1 + s / (2 * math.pi * far_pole)) ** 2
+
+
+def test_unity_crossing_and_plateau_of_nulled_loop():
+    frequency = np.logspace(1, 8, 701)
+    loop = nulled_loop(frequency, 1e5, 2.5e5, 5e7)
+    crossings = measure.unity_crossings(frequency, loop)
+    assert len(crossings) == 1
+    dense = np.logspace(4, 6, 200001)
+    dense_loop = nulled_loop(dense, 1e5, 2.5e5, 5e7)
+    index = np.nonzero(np.abs(dense_loop) <= 1)[0][0]
+    assert crossings[0][0] == pytest.approx(dense[index], rel=0.005)
+    assert crossings[0][1] == pytest.approx(180 + math.degrees(np.angle(dense_loop[index])), abs=0.3)
+    assert measure.plateau(frequency, loop) == pytest.approx(0.4, rel=0.01)
+    assert measure.plateau(frequency, nulled_loop(frequency, 1e5, 1.25e5, 5e7)) == pytest.approx(0.8, rel=0.01)
+
+
+def test_plateau_above_one_reads_above_one():
+    frequency = np.logspace(1, 8, 701)
+    loop = nulled_loop(frequency, 1e5, 5e4, 1e6)
+    crossings = measure.unity_crossings(frequency, loop)
+    assert len(crossings) == 1 and crossings[0][0] > 1e6
+    assert 1.8 < measure.plateau(frequency, loop) < 2.0
+
+
+def test_plateau_of_plain_integrator_is_zero():
+    frequency = np.logspace(1, 8, 701)
+    loop = nulled_loop(frequency, 1e5, 1e12, 1e6)
+    assert measure.plateau(frequency, loop) == 0.0
+
+
+def broken_line(x, points):
+    return np.interp(x, [p[0] for p in points], [p[1] for p in points])
+
+
+def three_crossing_loop(phase_points):
+    """|T| falls through one at 100 kHz, rises through it again and falls once more.
+
+    Magnitude and phase are straight in log f between breakpoints on the grid, so the
+    crossings and the margins there are exact.
+    """
+    x = np.linspace(1, 8, 1401)
+    log_magnitude = broken_line(x, [(1, 4), (5.5, -0.5), (6, 0.1), (8, -2.9)])
+    phase = np.radians(broken_line(x, phase_points))
+    return 10 ** x, 10 ** log_magnitude * np.exp(1j * phase)
+
+
+CROSSINGS_X = (5.0, 5.5 + 0.5 / 1.2, 6.0 + 0.1 / 1.5)
+
+
+@pytest.mark.parametrize("phase_points, margins", [
+    ([(1, -10), (4, -10), (5, -90), (8, -180)], [90 - 30 * (x - 5) for x in CROSSINGS_X]),
+    ([(1, -10), (4, -10), (5, -140), (8, -20)], [40 + 40 * (x - 5) for x in CROSSINGS_X]),
+])
+def test_every_crossing_is_read_and_the_least_margin_found(phase_points, margins):
+    frequency, loop = three_crossing_loop(phase_points)
+    crossings = measure.unity_crossings(frequency, loop)
+    assert [f for f, _ in crossings] == pytest.approx([10 ** x for x in CROSSINGS_X], rel=1e-6)
+    assert [m for _, m in crossings] == pytest.approx(margins, abs=1e-6)
+    assert min(m for _, m in crossings) == pytest.approx(min(margins), abs=1e-6)
+    assert measure.plateau(frequency, loop) == pytest.approx(10 ** 0.1, rel=1e-6)
+
+
+def test_crossings_and_plateau_reject_bad_input():
+    frequency = np.logspace(1, 8, 701)
+    loop = nulled_loop(frequency, 1e5, 2.5e5, 5e7)
+    with pytest.raises(MeasurementError):
+        measure.unity_crossings(frequency, -loop)
+    with pytest.raises(MeasurementError):
+        measure.unity_crossings(frequency[:400], loop[:400])
+    with pytest.raises(MeasurementError):
+        measure.unity_crossings(frequency, loop[:-1])
+    with pytest.raises(MeasurementError):
+        measure.unity_crossings(frequency[::-1], loop[::-1])
+    garbled = loop.copy()
+    garbled[300] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.unity_crossings(frequency, garbled)
+    with pytest.raises(MeasurementError):
+        measure.plateau(frequency[:520], loop[:520])
+    with pytest.raises(MeasurementError):
+        measure.plateau(frequency[350:], loop[350:])
+
+
 # SETTLING
 
 def test_settling_of_exponentials_both_edges():

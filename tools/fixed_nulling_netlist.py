@@ -1,8 +1,9 @@
 """Write sense_open_fixed_rz, the loop-bench copy of sense_top with MZ replaced by a fixed resistor.
 
-The two MZ units become two rppd legs in series whose sum is the typical R_Z, 294 kOhm at
-tt and 50 mV input (loop bench, extracted core). Everything else is the schematic as drawn.
-It serves only the datasheet's comparison of the tracking MZ with a fixed resistor.
+MZ, its rppd ceiling and the ceiling's switch become two rppd legs in series of 294 kOhm in all,
+the typical R_Z at tt and 50 mV input of the first drawn core with two MZ units (loop bench,
+extracted core). Everything else is the schematic as drawn. It serves only the datasheet's
+comparison of the tracking MZ with a fixed resistor.
 """
 import sys
 from pathlib import Path
@@ -10,7 +11,8 @@ from pathlib import Path
 from open_loop_netlist import open_loop
 from subcircuits import renamed, subcircuits
 
-UNITS = ("xmz_1", "xmz_2")
+UNITS = ("xmz_1",)
+CEILING = ("xrf_", "xmzs")
 LEGS = ["xrz_1 Z RZ_MID VSS rppd w=0.5u l=23.44u b=11",
         "xrz_2 RZ_MID OUT1 VSS rppd w=0.5u l=23.44u b=11"]
 
@@ -18,6 +20,7 @@ LEGS = ["xrz_1 Z RZ_MID VSS rppd w=0.5u l=23.44u b=11",
 def fixed_opamp(lines):
     out = []
     found = []
+    ceiling = []
     for line in lines:
         words = line.split()
         if words and words[0].lower() == ".subckt":
@@ -31,9 +34,14 @@ def fixed_opamp(lines):
             if len(found) == len(UNITS):
                 out += LEGS
             continue
+        elif words and words[0].lower().startswith(CEILING):
+            ceiling.append(words[0].lower())
+            continue
         out.append(line)
     if sorted(found) != sorted(UNITS):
         raise SystemExit(f"the op-amp holds {found} of the MZ units {list(UNITS)}")
+    if "xmzs" not in ceiling or len(ceiling) < 2:
+        raise SystemExit(f"the op-amp holds {ceiling} of the ceiling, expected rppd segments and xmzs")
     return out
 
 
