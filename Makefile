@@ -10,7 +10,7 @@ TRIM_TRANSFER := build/bench/sense_trim.spice
 
 .PHONY: all build layout merged png rules check test signoff gmid crossings mismatch curves flow yield clean
 
-all: build merged
+all: build
 	$(SIGNOFF) sim $(CONFIG) full --corner tt --samples 0
 
 RAMP := build/bench/supply_ramp.spice
@@ -55,8 +55,8 @@ test: build $(DEPS)
 # The core's drawing, and the picture of it in doc/, which needs KLayout's Python
 layout: $(GDS)
 
-# Magic's netlist of the core with each device's fingers merged into one instance, which the
-# sign-off configuration simulates in place of Magic's own (doc/layout.rst)
+# Magic's netlist of the core with each device's fingers merged into one instance, for trial runs
+# outside CI (doc/layout.rst)
 MERGED := build/extracted/core_merged.spice
 
 merged: $(MERGED)
@@ -76,7 +76,7 @@ rules: $(GDS)
 	$(PYTHON) tools/layout_rules.py $(GDS)
 
 # Both configurations run even when the first fails, and either failure fails the target.
-signoff: build layout merged
+signoff: build layout
 	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	$(SIGNOFF) run signoff/core.toml || status=$$?; exit $$status
 
@@ -89,12 +89,12 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_low,ff_cold_high,sf,fs,ss_cold_bcs,f
 CROSSING_BENCHES := feedback_ratio cal_switch_ron detector_trip bias_op trim_dac_code loop openloop full
 JOBS ?= 8
 
-crossings: build layout merged
+crossings: build layout
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out build/crossings > build/crossings.log 2>&1; \
 		status=$$?; cat build/crossings.log; exit $$status
 
-mismatch: build layout merged
+mismatch: build layout
 	$(SIGNOFF) sim $(CONFIG) full --corner tt,ss_cold,ff_hot --samples 100 --seed 1 --schematic -j $(JOBS) \
 		--out build/mismatch > build/mismatch.log 2>&1; \
 		status=$$?; cat build/mismatch.log; exit $$status
@@ -108,7 +108,7 @@ FIXED_RZ := build/bench/sense_fixed_rz.spice
 $(FIXED_RZ): cells/opamp.spice cells/core.spice cells/sense_top.spice tools/fixed_nulling_netlist.py tools/open_loop_netlist.py tools/subcircuits.py
 	$(PYTHON) tools/fixed_nulling_netlist.py cells $@
 
-curves: build layout merged $(FIXED_RZ) $(DEPS)
+curves: build layout $(FIXED_RZ) $(DEPS)
 	$(SIGNOFF) sim curves/curves.toml openloop_curve step trim_curve --corner tt,ss_cold,ff_hot --samples 0 \
 		-j $(JOBS) --out build/curves > build/curves.log 2>&1 || { cat build/curves.log; exit 1; }
 	$(SIGNOFF) sim curves/curves.toml loop loop_fixed_rz --schematic --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.01,0.05,0.1 \
@@ -125,7 +125,7 @@ flow:
 # corner from their spread. The figures are recorded in doc/yield.rst.
 YIELD_SAMPLES ?= 30
 
-yield: build layout merged
+yield: build layout
 	rm -rf build/yield
 	$(SIGNOFF) sim $(CONFIG) model --samples $(YIELD_SAMPLES) --seed 1 --corner tt,ss_cold,ff_hot -j 3 \
 		--out build/yield > build/yield.log 2>&1; \
