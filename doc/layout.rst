@@ -164,3 +164,42 @@ netlist. The loop and full benches probe OUT1, Z and COMMON, which are nets of t
 so that they keep their names in the extracted netlist. Three benches need device
 currents or a cut inside the op-amp and run on generated schematic copies instead
 (``local_loop``, ``trim_transfer`` and ``clamp_leak``).
+
+Merged netlist (trial)
+----------------------
+
+Magic extracts every finger as its own instance, 296 MOS instances in the core drawn
+before the second pass against about 120 devices in the schematic, and a whole-circuit
+run spends most of its time on them. ``make merged`` writes
+``build/extracted/core_merged.spice`` from Magic's netlist (``signoff extract``) with
+``tools/merge_fingers.py``:
+
+- Fingers that share the model, length, gate, bulk and the pair of drain and source nets
+  (in either order) become one instance of the summed width, finger count, junction
+  areas and perimeters. A finger whose drain and source are swapped adds its source
+  area to the drain side of the first finger.
+- An instance whose four terminals sit on one net is a shorted dummy and is dropped (38
+  in that drawing).
+- Every capacitance and every other line is kept as Magic wrote it.
+
+That drawing gave 86 instances. On it the two runs of the full bench at tt (SNSN on VSS
+and 10 mV above it) took 108 s of CPU against 231 s with Magic's netlist, and the full,
+loop, openloop, noise and step benches at the three corners with two mismatch samples
+took 14 CPU-minutes against 32. Without
+mismatch the figures agreed with Magic's netlist to the printed digits of gain, power,
+DC gain and noise, and the trimmed offset at tt to 0.02 uV (``signoff sim`` of both
+configurations, runs kept in ``build/cmp_merged`` and ``build/cmp_magic``).
+
+A mismatch sample of the merged netlist is not the same part as the sample of the same
+number in Magic's netlist, because the kit draws one set of deviations per instance.
+The kit scales the threshold and mobility deviations as 1/sqrt(m l w), so one instance
+of the summed width has the spread of its fingers. Its width and length deviations
+(4 nm and 2 nm a draw) are drawn once for the merged instance, which understates the
+width term and overstates the length term of a many-finger device against separate
+fingers. For M6 (twelve 0.3/0.13 um units) the threshold term, about 5.7 mV for the
+whole device, is far larger than either.
+
+The sign-off configuration still simulates Magic's own netlist. With ``extracted`` set,
+signoff checks at every run that the project's netlist matches the schematic, and the
+planted DAC fault, a schematic-only slip that the model bench must see against the
+unchanged drawing, would then fail that check instead of moving the model's figure.
