@@ -16,8 +16,12 @@ cload out 0 5p
 
 .option method=gear reltol=1e-4
 .control
-noise v(out) vshunt dec 1 1k 1k
+* One point a summary gives each device's output noise in noise1. Its nets come from
+* the expanded listing, because the extracted core numbers its devices.
+noise v(out) vshunt dec 1 1k 1k 1
 setplot noise1
+print all > noise_print.txt
+listing expand > noise_listing.txt
 let density_nv = inoise_spectrum * 1e9
 echo "density_nv = $&density_nv"
 .endc

@@ -16,11 +16,9 @@ XMNA4 sinka nmirror VSS VSS sg13_lv_nmos w=1u l=8u
 XMNAC VBP IBIAS sinka VSS sg13_lv_nmos w=4u l=8u ng=4     ; copy of MNIC, nMOS gds is too poor to leave bare
 XMNC  sinkc nmirror VSS VSS sg13_lv_nmos w=1u l=8u        ; one unit, 62.5 nA into the VBPC generator
 XMNCC VBPC IBIAS sinkc VSS sg13_lv_nmos w=1u l=8u         ; copy of one MNIC finger
-XMND1 sinkd1 nmirror VSS VSS sg13_lv_nmos w=1u l=8u       ; two units in series, 31 nA, for a 0.5 nA DAC unit
-XMND2 sinkd nmirror sinkd1 VSS sg13_lv_nmos w=1u l=8u    ; upper unit of the pair
+XMND1 sinkd nmirror VSS VSS sg13_lv_nmos w=1u l=8u        ; one unit, 62.5 nA, for a 1 nA DAC unit at the 1 uA tail
 XMNDC VBD IBIAS sinkd VSS sg13_lv_nmos w=1u l=8u          ; copy of one MNIC finger
-XMNE1 sinke1 nmirror VSS VSS sg13_lv_nmos w=1u l=8u       ; two units in series, 31 nA into the VBDC generator
-XMNE2 sinke nmirror sinke1 VSS sg13_lv_nmos w=1u l=8u    ; upper unit of the pair
+XMNE1 sinke nmirror VSS VSS sg13_lv_nmos w=1u l=8u        ; one unit, 62.5 nA into the VBDC generator
 XMNEC VBDC IBIAS sinke VSS sg13_lv_nmos w=1u l=8u         ; copy of one MNIC finger
 
 * VBP REFERENCE
@@ -33,7 +31,7 @@ XMPCT pcas VBPC VDDA VDDA sg13_lv_pmos w=0.5u l=20u       ; length sets that VSD
 XMPCD VBPC VBPC pcas VDDA sg13_lv_pmos w=1u l=1u          ; cascode replica at 62.5 nA/sq, well on VDDA
 
 * VBD REFERENCE
-* 62 units and a half unit share the 31 nA, so each carries the 0.5 nA of a DAC unit.
+* 62 units and a half unit share the 62.5 nA, so each carries the 1 nA of a DAC unit.
 * The bank is one instance with m=62. Its units share one mismatch draw, which moves the
 * LSB of every code alike, and the whole-circuit transient runs far faster than with 62 devices.
 * At ff_hot these diodes sit at only 0.09 V, below the cascoded DAC unit's VSD, which leaves
@@ -45,8 +43,8 @@ XMPDH2 VBD VBD dhalf VDDA sg13_lv_pmos w=1u l=8u
 * VBDC GENERATOR
 * MPET shares its gate with MPED, so dcas settles within microseconds. With a fixed gate from
 * elsewhere MPET sits near saturation and dcas took over 50 us to settle at power-up.
-XMPET dcas VBDC VDDA VDDA sg13_lv_pmos w=2u l=20u         ; length sets the DAC unit VSD, 0.14 to 0.22 V over corners
-XMPED VBDC VBDC dcas VDDA sg13_lv_pmos w=62u l=2u ng=62   ; 62 DAC cascodes at 0.5 nA a finger
+XMPET dcas VBDC VDDA VDDA sg13_lv_pmos w=2u l=20u         ; length sets the DAC unit VSD, 0.16 to 0.24 V over corners
+XMPED VBDC VBDC dcas VDDA sg13_lv_pmos w=62u l=2u ng=62   ; 62 DAC cascodes at 1 nA a finger
 
 * REPLICA STACK
 XMPR  GZSTACK VBP VDDA VDDA sg13_lv_pmos w=16u l=10u ng=4 ; 400 nA, long fingers, no room for a cascode

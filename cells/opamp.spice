@@ -1,48 +1,59 @@
 .subckt opamp VDDA VSS INP INN OUT X Y VBP VBPC VGZ VZR GZSTACK CAL OUT1 Z COMMON
 
 * TAIL
-xmtail TAIL VBP VDDA VDDA sg13_lv_pmos w=8u l=4u ng=2     $ 0.5 uA, 4u fingers as in the VBP reference
-xmtailc COMMON VBPC TAIL VDDA sg13_lv_pmos w=8u l=1u ng=2 $ holds the tail VSD near 0.2 V
+xmtail TAIL VBP VDDA VDDA sg13_lv_pmos w=16u l=4u ng=4     $ 1 uA, four fingers of the VBP reference
+xmtailc COMMON VBPC TAIL VDDA sg13_lv_pmos w=16u l=1u ng=4 $ holds the tail VSD near 0.2 V
 
 * INPUT PAIR
-* The drains go to the folding nodes X and Y, whose level is set by the sinks below and not by the
-* output, so the pair keeps 6 U_T or more of VSD at 0 V common mode at every corner.
+* The drains go to the folding nodes X and Y, whose level is set by the auxiliary nMOS below and
+* not by the output, so the pair keeps 5 U_T or more of VSD at 0 V common mode (least at ff_hot).
 * Keep the fingers at 10 um. In the models a single finger of 40 um shows about 0.1 V more VSG than
 * four of 10 um at the same current, a step that appears between 20 and 40 um of finger width.
-xminn X INN COMMON VDDA sg13_lv_pmos w=40u l=4u ng=4      $ 160 um2 for offset, 25 nA/sq keeps gm/ID near 29
-xminp Y INP COMMON VDDA sg13_lv_pmos w=40u l=4u ng=4      $ twin of xminn
+* The gate area trades flicker, which falls with it, against gate-current noise, which grows with
+* it. The two meet near 660 um2 at ff_hot (31 and 24 nV/rtHz a device at the input).
+xminn X INN COMMON VDDA sg13_lv_pmos w=120u l=5.5u ng=12  $ 500 nA at 23 nA/sq, gm/ID 30, 38, 24 (tt, ss_cold, ff_hot)
+xminp Y INP COMMON VDDA sg13_lv_pmos w=120u l=5.5u ng=12  $ twin of xminn
 
 * FOLDING SINKS
-* Each sink carries the pair current plus the cascode current, about 370 nA, ratioed 11:4 from a
-* 2u VBP source. A 1u source would run 11 to 19 % above a 4u finger because of its narrow width.
-xmbias VBN VBP VDDA VDDA sg13_lv_pmos w=2u l=4u           $ 134 nA
-xmbiasd VBN VBN VSS VSS sg13_lv_nmos w=2.8u l=20u ng=4    $ four sink fingers
-xmsinkx X VBN VSS VSS sg13_lv_nmos w=7.7u l=20u ng=11     $ 154 um2 at 1 uA/sq keeps gm below gm1 for offset and noise
-xmsinky Y VBN VSS VSS sg13_lv_nmos w=7.7u l=20u ng=11     $ twin of xmsinkx
+* Each sink carries the pair current, the DAC's share and the cascode current, about 630 nA,
+* ratioed 20:8 from one VBP finger. A 1u source would run 11 to 19 % above a 4u finger because of
+* its narrow width. VBN carries about 1000 um2 of gate, so its bias is a whole VBP finger. With
+* 134 nA VBN lagged the tail at power-up, the pair drove X, Y and COMMON to 0.8 V, and the pair's
+* gate capacitance held them there for 45 us, into the full bench's raw offset window.
+xmbias VBN VBP VDDA VDDA sg13_lv_pmos w=4u l=4u           $ 250 nA
+xmbiasd VBN VBN VSS VSS sg13_lv_nmos w=5.6u l=30u ng=8    $ eight sink fingers
+xmsinkx X VBN VSS VSS sg13_lv_nmos w=14u l=30u ng=20      $ 420 um2, 30u keeps gm/ID at 17 (13 to 20) for noise and offset
+xmsinky Y VBN VSS VSS sg13_lv_nmos w=14u l=30u ng=20      $ twin of xmsinkx
 
 * REGULATED CASCODES
 * Each auxiliary nMOS holds its folding node at its own VGS and drives the cascode gate, which
-* multiplies the cascode output resistance by its gain of 26 or more. Without it the first stage
+* multiplies the cascode output resistance by its gain of 30 or more. Without it the first stage
 * gave 43 dB at ff_hot, because sink and cascode share only the 0.24 V that OUT1 sits at there.
-xmauxsx VCX VBP VDDA VDDA sg13_lv_pmos w=1u l=4u          $ about 75 nA load
-xmauxx VCX X VSS VSS sg13_lv_nmos w=1u l=4u               $ X at 0.12, 0.21, 0.30 V (ff_hot, tt, ss_cold)
-xmauxsy VCY VBP VDDA VDDA sg13_lv_pmos w=1u l=4u
-xmauxy VCY Y VSS VSS sg13_lv_nmos w=1u l=4u               $ twin of xmauxx, 4 um2 for the sink VDS match
-xmcasx MIRROR VCX X VSS sg13_lv_nmos w=4u l=2u            $ 45 nA/sq, weak inversion
+* The auxiliary amplifiers' noise reaches the input through the sinks' gds. With 1u/4u devices and
+* the sinks at 3.7 U_T of VDS at ff_hot it was 75 of 145 nV/rtHz there. The long auxiliary nMOS
+* lifts X by 50 mV at ff_hot and 15 mV at ss_cold, which cuts the sinks' gds, and the larger gates
+* of both devices cut their flicker.
+xmauxsx VCX VBP VDDA VDDA sg13_lv_pmos w=2u l=8u          $ about 70 nA load, 16 um2 for flicker
+xmauxx VCX X VSS VSS sg13_lv_nmos w=1u l=16u              $ X at 0.17, 0.25, 0.32 V (ff_hot, tt, ss_cold)
+xmauxsy VCY VBP VDDA VDDA sg13_lv_pmos w=2u l=8u
+xmauxy VCY Y VSS VSS sg13_lv_nmos w=1u l=16u              $ twin of xmauxx, 16 um2 for the sink VDS match
+xmcasx MIRROR VCX X VSS sg13_lv_nmos w=4u l=2u            $ 55 nA/sq, weak inversion
 xmcasy OUT1 VCY Y VSS sg13_lv_nmos w=4u l=2u              $ twin of xmcasx
 * The auxiliary loop closes through the cascode's source node. A hand estimate (gm from the
 * currents at n U_T, capacitances from the gate areas) puts that pole, gm_cas/C_Y, near 18 Mrad/s,
 * and the auxiliary stage's crossover, gm_aux/C_VCX, near 46 Mrad/s with no added capacitance:
 * about 20 degrees of local margin. Its recovery from the rail during calibration was the edge
 * where ngspice lost the step. About 0.2 pF more moves the crossover near 7 Mrad/s (estimate).
-xccx VCX VSS cap_cmim w=12u l=12u                         $ 0.22 pF, local loop margin near 70 degrees by the estimate
+xccx VCX VSS cap_cmim w=12u l=12u                         $ 0.22 pF, local loop margin 70 degrees or more (local_loop bench)
 xccy VCY VSS cap_cmim w=12u l=12u                         $ twin of xccx
 
 * OUTPUT MIRROR
-* Kept small. It carries only the 75 to 95 nA cascode current, its offset share is scaled by
-* gm/gm1 = 0.24, and two 150 um2 gates here would put the mirror pole next to the crossover.
-xmmirx MIRROR MIRROR VDDA VDDA sg13_lv_pmos w=2u l=6u     $ 12 um2, moderate inversion
-xmmiry OUT1 MIRROR VDDA VDDA sg13_lv_pmos w=2u l=6u       $ twin of xmmirx, VSD of 0.68 V or more
+* It carries only the cascode current of about 100 nA. A long channel holds its gm near 0.13 gm1,
+* which scales its share of the noise and of the offset. The 48 um2 gates cost about 10 degrees of
+* loop phase margin at ff_hot and 100 mV against a 2u/6u mirror, and larger ones would bring the
+* mirror pole to the crossover.
+xmmirx MIRROR MIRROR VDDA VDDA sg13_lv_pmos w=4u l=12u    $ 300 nA/sq, moderate inversion
+xmmiry OUT1 MIRROR VDDA VDDA sg13_lv_pmos w=4u l=12u      $ twin of xmmirx, VSD of 0.5 V or more
 
 * SECOND STAGE
 * M6U is a minimum-length unit in weak inversion, 45 to 70 nA/sq at 1.25 to 2 uA. The reverse
@@ -66,7 +77,7 @@ xm7 OUT VBP VDDA VDDA sg13_lv_pmos w=32u l=4u ng=8        $ 2 uA, 4u fingers as 
 
 * COMPENSATION
 * Two MRU give R_Z gm2 = k of 3.1 to 6.8 at 100 mV input, where k is least.
-xcc Z OUT cap_cmim w=26u l=26u                            $ 1.0 pF, bottom plate on the driven node
+xcc Z OUT cap_cmim w=36.8u l=36.8u                        $ 2.0 pF with gm1, bottom plate on the driven node
 xmz_1 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u               $ MRU, repeated so R_Z tracks the replica MR
 xmz_2 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u
 

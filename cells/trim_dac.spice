@@ -31,7 +31,7 @@ xmj0n TRIMD0 TRIMB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * A set bit steers its units into X, which raises OUT. The switches are pMOS with the well on VDDA,
 * because pMOS gate tunnelling is far below the nMOS figure, and their gate areas stay near the
 * minimum. The switches of bits 5 and 4 are wider so that the steering node stays below 0.6 V at ss_cold.
-xmsx5 X TRIMB5 STEER5 VDDA sg13_lv_pmos w=0.6u l=0.13u     $ 16 nA at a VSG of about 0.55 V at ss_cold
+xmsx5 X TRIMB5 STEER5 VDDA sg13_lv_pmos w=0.6u l=0.13u     $ 32 nA at a VSG of about 0.54 V at ss_cold
 xmsy5 Y TRIMD5 STEER5 VDDA sg13_lv_pmos w=0.6u l=0.13u
 xmsx4 X TRIMB4 STEER4 VDDA sg13_lv_pmos w=0.3u l=0.13u
 xmsy4 Y TRIMD4 STEER4 VDDA sg13_lv_pmos w=0.3u l=0.13u
@@ -45,7 +45,7 @@ xmsx0 X TRIMB0 STEER0 VDDA sg13_lv_pmos w=0.15u l=0.13u
 xmsy0 Y TRIMD0 STEER0 VDDA sg13_lv_pmos w=0.15u l=0.13u
 
 * CASCODES
-* One cascode a bit at the unit cascode density (0.5 nA per 1u/2u finger), so VBDC holds every unit
+* One cascode a bit at the unit cascode density (1 nA per 1u/2u finger), so VBDC holds every unit
 * at the same VSD and the switch drop never reaches the units.
 xmc5 STEER5 VBDC UNIT5 VDDA sg13_lv_pmos w=32u l=2u ng=32
 xmc4 STEER4 VBDC UNIT4 VDDA sg13_lv_pmos w=16u l=2u ng=16
@@ -70,7 +70,7 @@ xmshx X CALD STEERH VDDA sg13_lv_pmos w=0.15u l=0.13u     $ minimum, as the smal
 xmshy Y CALB STEERH VDDA sg13_lv_pmos w=0.15u l=0.13u
 
 * UNIT SOURCES
-* Each bit is one device of 2^k unit fingers (1u/8u, 0.5 nA at VBD). The kit draws mismatch on the
+* Each bit is one device of 2^k unit fingers (1u/8u, 1 nA at VBD). The kit draws mismatch on the
 * whole gate area, which gives a bit the spread of 2^k separate units, and the whole-circuit
 * transient runs far faster than with 63 devices.
 xmu5 UNIT5 VBD VDDA VDDA sg13_lv_pmos w=32u l=8u ng=32

@@ -276,3 +276,131 @@ def trim_transfer(nulls, calibrations):
 
     return {"lsb": lsb, "window_low": min(residuals), "window_high": max(residuals),
             "zones": zones}
+
+
+# NOISE SHARES
+
+NOISE_SHARES = ("pair", "sinks", "mirror", "cascodes", "auxiliary", "divider")
+
+NOISE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(.*)$")
+
+
+def read_noise_print(text):
+    """Output noise at one frequency from ngspice's `print all` in the noise1 plot.
+
+    Returns the output and input densities and every `onoise_` entry (device totals
+    and their components), all in V/rtHz at the output.
+    """
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = NOISE_LINE.match(line)
+        if not match:
+            if line.lstrip().startswith("onoise_n.") and "=" in line:
+                continue  # a resistor's component, named with spaces
+            raise MeasurementError(f"garbled noise line: {line.strip()}")
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise MeasurementError(f"garbled noise line: {line.strip()}") from error
+        if not math.isfinite(value) or value < 0:
+            raise MeasurementError(f"noise density that is negative or not finite: {line.strip()}")
+        values[match.group(1)] = value
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if name not in values:
+            raise MeasurementError(f"{name} missing from the noise print")
+    entries = {name[len("onoise_"):]: value for name, value in values.items()
+               if name.startswith("onoise_n.")}
+    return values["onoise_spectrum"], values["inoise_spectrum"], entries
+
+
+def read_device_nets(text):
+    """Nets of each device in ngspice's `listing expand`, as local net names.
+
+    A net keeps only its last hierarchical component, lower case, and the
+    extracted core's `xamp_` prefix is dropped, so the schematic's
+    xdut.xcore.xamp.vbn and the extraction's xdut.xcore.xamp_vbn are both vbn.
+    """
+    nets = {}
+    for line in text.splitlines():
+        match = LISTING_LINE.match(line)
+        if not match:
+            continue
+        words = match.group(2).split()
+        terminals = []
+        for word in words:
+            if "=" in word or ":" in word:
+                break
+            terminals.append(local_net(word))
+        nets[match.group(1)] = tuple(terminals)
+    if not nets:
+        raise MeasurementError("no devices in the listing")
+    return nets
+
+
+def local_net(net):
+    name = net.rsplit(".", 1)[-1].lower()
+    return name[len("xamp_"):] if name.startswith("xamp_") else name
+
+
+def noise_share(device, nets):
+    """The first-stage share that a device's noise counts in, or None.
+
+    MOS terminals are drain, gate, source, bulk. Magic may swap drain and source,
+    so the two are taken as a pair.
+    """
+    if ".xfeedback." in device:
+        return "divider"
+    if not device.endswith(("nsg13_lv_nmos", "nsg13_lv_pmos")) or len(nets) < 4:
+        return None
+    gate = nets[1]
+    channel = {nets[0], nets[2]}
+    if gate in ("inp", "inn") and "common" in channel:
+        return "pair"
+    if gate == "vbn" and channel & {"x", "y"}:
+        return "sinks"
+    if gate == "mirror":
+        return "mirror"
+    if gate in ("vcx", "vcy"):
+        return "cascodes"
+    if channel & {"vcx", "vcy"}:
+        return "auxiliary"
+    return None
+
+
+def noise_shares(output_density, input_density, entries, nets):
+    """Input-referred noise of each first-stage share, and of the rest, in V/rtHz.
+
+    entries holds the output noise of each device by name, nets the devices of the
+    listing. Device noise is uncorrelated, so a share is the root of the sum of its
+    squares divided by the gain. A share with no device fails, as does a listed device
+    without noise or device noise that does not add up to the output density.
+    """
+    if input_density <= 0 or output_density <= 0:
+        raise MeasurementError("noise density is not positive")
+    gain = output_density / input_density
+    powers = {share: 0.0 for share in NOISE_SHARES}
+    counts = {share: 0 for share in NOISE_SHARES}
+    rest = 0.0
+    for device, terminals in nets.items():
+        if device not in entries:
+            raise MeasurementError(f"no noise for {device}")
+        density = entries[device]
+        share = noise_share(device, terminals)
+        if share is None:
+            rest += density ** 2
+        else:
+            powers[share] += density ** 2
+            counts[share] += 1
+    empty = [share for share in NOISE_SHARES if counts[share] == 0]
+    if empty:
+        raise MeasurementError("no device found for " + ", ".join(empty))
+    total = sum(powers.values()) + rest
+    if abs(math.sqrt(total) / output_density - 1) > 0.01:
+        raise MeasurementError(
+            f"device noise adds up to {math.sqrt(total):.4g}, output noise is {output_density:.4g}")
+    shares = {share: math.sqrt(power) / gain for share, power in powers.items()}
+    shares["rest"] = math.sqrt(rest) / gain
+    return shares

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -231,3 +232,81 @@ def test_read_figures_once_refuses_a_repeated_name():
     with pytest.raises(MeasurementError, match="printed twice"):
         measure.read_figures(text, ["out_low"], once=True)
     assert measure.read_figures(text, ["out_low"]) == {"out_low": 0.25}
+
+
+# NOISE SHARES
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# Magic's names for the same devices, drain and source of the sinks swapped
+EXTRACTED = {
+    "xcore.xamp.xminp": "xcore.x7", "xcore.xamp.xminn": "xcore.x12",
+    "xcore.xamp.xmsinkx": "xcore.x3", "xcore.xamp.xmsinky": "xcore.x31",
+    "xcore.xamp.xmbiasd": "xcore.x40", "xcore.xamp.xmmirx": "xcore.x66",
+    "xcore.xamp.xmmiry": "xcore.x239", "xcore.xamp.xmcasx": "xcore.x281",
+    "xcore.xamp.xmcasy": "xcore.x282", "xcore.xamp.xmauxx": "xcore.x90",
+    "xcore.xamp.xmauxy": "xcore.x91", "xcore.xamp.xmauxsx": "xcore.x92",
+    "xcore.xamp.xmauxsy": "xcore.x93", "xcore.xamp.xmtail": "xcore.x46",
+    "xcore.xdac.xmsx0": "xcore.x11",
+    "xdut.xcore.xamp.": "xdut.xcore.xamp_",
+    "xdut.xcore.x xdut.xcore.xamp_vbn 0": "0 xdut.xcore.xamp_vbn xdut.xcore.x",
+}
+
+
+def noise_case(replace=None):
+    texts = [(CASES / name).read_text() for name in ("noise_print.txt", "noise_listing.txt")]
+    for old, new in (replace or {}).items():
+        texts = [text.replace(old, new) for text in texts]
+    return texts
+
+
+def shares_of(print_text, listing_text):
+    output_density, input_density, entries = measure.read_noise_print(print_text)
+    nets = measure.read_device_nets(listing_text)
+    return measure.noise_shares(output_density, input_density, entries, nets)
+
+
+def test_noise_shares_known_answer():
+    shares = shares_of(*noise_case())
+    expected = {"pair": 62.5, "sinks": 25.0, "mirror": 31.25, "cascodes": 6.25,
+                "auxiliary": 5.0, "divider": 31.25, "rest": 15.0}
+    assert {name: value * 1e9 for name, value in shares.items()} == pytest.approx(expected, rel=1e-6)
+
+
+def test_noise_shares_of_extracted_names():
+    assert shares_of(*noise_case(EXTRACTED)) == pytest.approx(shares_of(*noise_case()), rel=1e-9)
+
+
+def test_noise_share_by_nets():
+    assert measure.noise_share("n.x.nsg13_lv_nmos", ("x", "vbn", "0", "0")) == "sinks"
+    assert measure.noise_share("n.x.nsg13_lv_nmos", ("vbn", "vbn", "0", "0")) is None
+    assert measure.noise_share("n.x.nsg13_lv_pmos", ("common", "inn", "x", "vdda")) == "pair"
+    assert measure.noise_share("n.x.nsg13_lv_nmos", ("vcx", "x", "0", "0")) == "auxiliary"
+    assert measure.noise_share("n.x.nsg13_lv_nmos", ("mirror", "vcx", "x", "0")) == "cascodes"
+    assert measure.noise_share("n.xdut.xfeedback.xr3.nr1", ("n2", "0", "n3", "dt")) == "divider"
+
+
+def test_noise_shares_fail_on_an_empty_share():
+    with pytest.raises(MeasurementError, match="mirror"):
+        shares_of(*noise_case({"xdut.xcore.xamp.mirror": "xdut.xcore.xamp.elsewhere"}))
+    with pytest.raises(MeasurementError, match="pair"):
+        shares_of(*noise_case({"xdut.xcore.common": "xdut.xcore.tail"}))
+
+
+def test_noise_shares_fail_on_missing_or_garbled_input():
+    print_text, listing_text = noise_case()
+    with pytest.raises(MeasurementError):
+        shares_of(print_text.replace("inoise_spectrum", "inoise_other"), listing_text)
+    with pytest.raises(MeasurementError):
+        shares_of(print_text.replace("= 3.0000000000e-07", "= 3.0e-07x"), listing_text)
+    with pytest.raises(MeasurementError):
+        shares_of(print_text.replace("= 3.0000000000e-07", "= nan"), listing_text)
+    with pytest.raises(MeasurementError, match="no noise"):
+        shares_of(print_text.replace("xmsinky.nsg13_lv_nmos =", "xmsinky.nsg13_lv_nmos_total ="),
+                  listing_text)
+    with pytest.raises(MeasurementError, match="adds up"):
+        shares_of(print_text.replace("= 4.0000000000e-07", "= 2.0000000000e-07"), listing_text)
+    with pytest.raises(MeasurementError):
+        shares_of(print_text, "")
+    with pytest.raises(MeasurementError):
+        shares_of("", listing_text)
