@@ -19,7 +19,7 @@ cload out 0 5p
 
 * CC REFERENCE
 * A copy of Cc outside the loop gives its value at the corner, for R_Z from the branch's voltages.
-xccref ccref 0 cap_cmim w=36.8u l=36.8u
+xccref ccref 0 cap_cmim w=40.3u l=40.3u
 vccref ccref 0 dc 0 ac 1
 
 * INJECTION, series source from the amplifier to its load, current into the load side

@@ -79,7 +79,7 @@ xm7 OUT VBP VDDA VDDA sg13_lv_pmos w=32u l=4u ng=8        $ 2 uA, 4u fingers as 
 * One MRU gives R_Z gm2 = k of 2.7 or more at ff_hot and 100 mV input, where k is least. At the
 * low end of the input OUT1 rises above the replica level and MZ alone runs away, so the ceiling
 * below caps R_Z and with it the loop gain above the nulling zero, gm1 (R_Z - 1/gm2) / 8.
-xcc Z OUT cap_cmim w=36.8u l=36.8u                        $ 2.0 pF with gm1, bottom plate on the driven node
+xcc Z OUT cap_cmim w=40.3u l=40.3u                        $ 2.4 pF, the crossover near 100 kHz at ff_hot; bottom plate on the driven node
 
 * NULLING RESISTOR
 xmz_1 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u               $ one MRU, tracks the replica MR

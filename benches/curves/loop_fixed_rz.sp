@@ -18,7 +18,7 @@ xdut vdda 0 snsp 0 ibias out det 0 0 vddd 0 0 0 0 0 out_amp tap tap sense_open_f
 cload out 0 5p
 
 * CC REFERENCE, as in the loop bench
-xccref ccref 0 cap_cmim w=36.8u l=36.8u
+xccref ccref 0 cap_cmim w=40.3u l=40.3u
 vccref ccref 0 dc 0 ac 1
 
 * INJECTION
