@@ -39,10 +39,10 @@ xdut vdda 0 snsp snsn ibias out det cal det_en trim5 trim4 trim3 trim2 trim1 tri
 cload out 0 5p
 xlogic vddd 0 clk en det trim5 trim4 trim3 trim2 trim1 trim0 cal det_en done sat cal_logic
 
-* The relaxed reltol gave the same figures as 1e-4 to seven digits at tt, in 49 s of CPU against
-* 81 s (measured before the VZR buffer and the cascode caps; a tt run now takes 42 s). Loosening
-* trtol as well (xtrtol=3 or 7) saved a further tenth but lost the step in 14 of 60 mismatch runs.
-.option method=gear reltol=1e-3
+* With the 1 uA first stage and 2.4 pF Cc, reltol 1e-3 lost the step during the first decisions at
+* ss_cold (and in 3 of 20 samples at tt), and neither abstol, vntol nor maxord changed that. Each
+* such run completes at 1e-4, which the bench now keeps, as the late-bias bench does.
+.option method=gear reltol=1e-4
 .control
 save v(out) v(snsp) v(snsn) v(en_src) v(done) v(sat) v(cal) i(vdda) v(vdda) v(vddd)
 + v(xdut.xcore.z) v(xdut.xcore.common) v(xdut.xcore.x) v(xdut.xcore.y)
