@@ -53,13 +53,13 @@ XMPR  GZSTACK VBP VDDA VDDA sg13_lv_pmos w=16u l=10u ng=4 ; 400 nA, long fingers
 * The stack keeps its current while CAL is high, so VZR never moves. A transmission gate
 * separates VGZ from the stack top and a stacked pull-down takes VGZ to VSS. The switches are
 * near minimum size because their charge lands on VGZ and GZSTACK at each CAL edge.
-XMCN1 calb CAL VSS VSS sg13_lv_nmos w=0.15u l=2u          ; long channel for leakage at ff_hot
+XMCN1 calb CAL VSS VSS sg13_lv_nmos w=0.15u l=2u          ; leaks ten times a minimum length at ff_hot, idle power only
 XMCP1 calb CAL VDDA VDDA sg13_lv_pmos w=0.3u l=2u           ; twice the nMOS width for a mid-rail trip
 XMCN2 cald calb VSS VSS sg13_lv_nmos w=0.15u l=2u          ; as the first inverter
 XMCP2 cald calb VDDA VDDA sg13_lv_pmos w=0.3u l=2u         ; as the first inverter
 XMPZ  VGZ cald GZSTACK GZSTACK sg13_lv_pmos w=0.3u l=0.5u ; pass, well on its source to drop body effect
 XMNP  VGZ calb GZSTACK VSS sg13_lv_nmos w=0.15u l=0.5u    ; pass, carries VGZ at ff_hot where the pMOS is weak
-XMNZ1 VGZ cald zmid VSS sg13_lv_nmos w=0.15u l=1u         ; pull-down, stacked for leakage
+XMNZ1 VGZ cald zmid VSS sg13_lv_nmos w=0.15u l=1u         ; pull-down, two in series; the stack feed supplies its leak
 XMNZ2 zmid cald VSS VSS sg13_lv_nmos w=0.15u l=1u          ; as MNZ1
 
 * RESERVOIRS

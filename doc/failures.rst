@@ -321,3 +321,64 @@ same with CAL high and low.
 The model was first given the nominal input, but the divider current lifts SNSN by about
 5 uV through its 10 Ohm source. The model now takes the measured SNSP - SNSN, and the
 agreement at tt went from 38 to 7 uV.
+
+Second pass: first stage for noise
+----------------------------------
+
+With 134 nA into about 1000 um2 of sink gates, VBN lagged the tail at power-up, and the
+pair drove X, Y and COMMON to 0.8 V, where the pair's gate capacitance held them for 45 us.
+The raw offset window at 40 us then read -8.1 mV. A whole VBP finger (250 nA) for the sink
+diode and 30 um sinks in place of 40 um let the circuit settle by about 27 us.
+
+With 1u/4u auxiliary amplifiers the regulated cascodes gave 75 of 145 nV/rtHz at ff_hot,
+through the sinks' output conductance at 3.7 U_T of VDS. The auxiliary nMOS is now 1u/16u
+and its load 2u/8u, which raises X by 50 mV at ff_hot and 15 mV at ss_cold.
+
+The raised X left the Y-side cascode near triode while OUT rested high with CAL high. With a
+2u/12u mirror the local loop bench's Y loop at ss_cold with CAL high fell to a gain of 0.35
+and its measurement failed. The 4u/12u mirror keeps 13 to 14 dB there. Which rail OUT
+rests on at mid-scale follows a systematic null of about 60 uV, so that bench case is
+sensitive to mismatch.
+
+With gm1 doubled and Cc at 2 pF, the phase margin at ff_hot and 100 mV input was 64.7
+degrees without mismatch and 63.4 degrees at its least over 20 samples (schematic). Cc of
+2.4 pF moves the crossover from 118 to 100 kHz there and gives 69.2 degrees without
+mismatch. The settling stays near 10 us.
+
+The full bench at reltol 1e-3 lost the step during the first decisions at ss_cold, at 150
+to 232 us, and in 3 of 20 samples at tt. Tighter abstol or vntol, maxord 2 and reltol 3e-4
+failed the same way. At reltol 1e-4 each of these runs completes, which costs about 60 %
+more CPU a run.
+
+Second pass: nulling resistor
+-----------------------------
+
+A plateau read from the first crossover missed plateaus above one. One sample with a true
+plateau of 2.55 read 0.16, because its crossover lay beyond the plateau. The plateau is now
+read from f_u, the unity frequency of the integrator.
+
+A plateau taken as |T| at the flattest point read about 0.47 at ff_hot and 100 mV, where
+there is none, only the roll-off just past twice f_u. The plateau is now the part of |T|
+that exceeds the integrator in quadrature.
+
+The 3/0.13 um ceiling switch has about 57 kOhm at ss_cold and 10 mV input, because its gate
+sits only 0.53 V above OUT1. It counts in the ceiling's bound, and the segment count
+leaves room for it.
+
+Leakage of long nMOS
+--------------------
+
+The CAL inverter's nMOS and the VGZ pull-down were described as long "for leakage". A
+w=0.15u nMOS at VGS = 0 and VDS = 0.6 V leaks 0.77 nA at 0.13 um, 8.7 nA at 0.5 um, 9.4 nA
+at 1 um and 7.3 nA at 2 um at ff_hot (0.0025 to 0.027 pA at ss_cold). The comments now say
+what the lengths cost. The devices were not resized.
+
+Layout of the second pass
+-------------------------
+
+The line builder reserved a Metal2 track for every strip rather than every net, which gave
+24 um line pitches and uneven DAC line pitches. Each net is now listed once, and nets on a
+single strip with no riser get no track.
+
+The narrower DAC array moved the top row's risers over the crowded nMOS block, where they
+found no room. A lower block now slides right until its risers fit.
