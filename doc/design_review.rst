@@ -4,7 +4,8 @@ Design review
 Each finding of the plan's reviews is listed with its failing case, its severity, the
 fix taken and the run that covers it. R1 to R5 and M1 to M7 come from the first review
 of the plan; S1 comes from a second one. C1 to C8 come from the review of the first
-circuit. No limit was eased. Project rows named here are in
+circuit, D1 to D7 from the review of the drawn core, and P1 to P6 from the review of the
+second-pass and chopper plan. No limit was eased. Project rows named here are in
 ``signoff/luzsensetrim.toml`` and run in every ``signoff run``.
 
 .. list-table::
@@ -194,3 +195,109 @@ circuit. No limit was eased. Project rows named here are in
        configuration, with rows of each block's own targets.
      - ``make crossings``, recorded in ``doc/crossings.rst``. Every block row is met
        there.
+   * - D1
+     - At 10 mV input the minimum-length M6 units sit on the triode edge while M6R sits
+       at VDS = VGS, so OUT1 rises above the replica level and R_Z runs away, and the
+       M6 to M6R threshold difference multiplies it further. Above the nulling zero the
+       loop gain flattened at gm1 R_Z / 8, 0.93 at ss_cold. The loop bench at ss_cold
+       with seed 5 gave -50 to 119 degrees at 10 mV, and one sample oscillated at
+       1.5 MHz with 47 mV peak-to-peak while its average stayed near the ideal.
+     - serious
+     - MZ is one MRU, and a fixed rppd ceiling of twelve 48-square segments with a
+       3/0.13 um switch gated by CALB sits in parallel with it, sized so that
+       R_f <= 4/gm1 + 1/gm2 at ss_cold with the first stage of the noise pass
+       (``doc/loop_mismatch.rst``).
+     - ``loop`` bench with 20 samples at every corner: project rows
+       ``phase_margin_mismatch`` (10 and 100 mV, at least 60 degrees, read at every
+       unity crossing) and ``loop_plateau`` (10 mV, at most 0.5). The ``full`` bench
+       prints OUT's peak-to-peak in every averaged window (project row ``out_pp``, 20
+       samples, at most 400 uV), and the ``step`` bench a 10 to 60 to 10 mV step (project
+       row ``low_step_settling``).
+   * - D2
+     - At 100 mV k ran from 1.95 to 5.2 at ff_hot under mismatch, near the 1.5 that keeps
+       the nulling zero in the left half-plane.
+     - serious
+     - As D1. One MRU doubles k where MZ sets R_Z, and the ceiling is long enough to
+       keep k above 2 at ff_hot and 100 mV.
+     - ``loop`` bench, project row ``nulling_ratio_mismatch`` (100 mV, 20 samples at
+       every corner, at least 1.5), beside the locked ``nulling_ratio``.
+   * - D3
+     - The controller opens the loop two cycles into each sixteen-cycle decision and
+       captures DET two cycles before its end, so the output gets twelve open-loop cycles
+       where the specification gives sixteen.
+     - serious
+     - Not built yet. Listed as ``calibration_timing`` in ``signoff/pending``.
+     - None yet. ``done_cycles`` still holds with today's decisions.
+   * - D4
+     - The docs said a set bit sinks at Y. It sources into X.
+     - minor
+     - The text of M7 above and the netlist comments say that a set bit sources its
+       units into X.
+     - None beyond the logic bench's sign cases.
+   * - D5
+     - The layout notes claimed DAC bits 5 to 2 centred on the array, while bits 5 and 4
+       sat 1.05 um and bit 3 1.37 um off its centre.
+     - minor
+     - The DAC units are drawn as a grid of equal two-finger islands with bits 5 to 2
+       point-symmetric about the centre, and ``layout/core.py`` checks that before
+       drawing. ``doc/layout.rst`` gives the offsets of bit 1, bit 0 and the half unit.
+     - ``signoff run signoff/core.toml`` (DRC, LVS, ``core_dc_gain``), and the
+       ``trim_transfer`` LSB at every corner.
+   * - D6
+     - Comments called the long channels of the CAL inverter and the VGZ pull-down "for
+       leakage", while a longer sg13_lv nMOS leaks more at ff_hot, and gave xmmiry's VSD
+       as 0.68 V or more where it was 0.52 V at ss_cold.
+     - minor
+     - The comments now say what the lengths cost (``doc/failures.rst``), and the
+       mirror comment gives the VSD of the resized mirror.
+     - None.
+   * - D7
+     - The 25 to 75 mV step at ss_cold overshot by about 50 mV and rang, although the
+       small-signal margin there was 78 degrees or more.
+     - minor
+     - The ``step`` bench prints the overshoot of every edge of both steps, and the
+       second pass is judged on it.
+     - ``step`` bench at every corner, reported row ``step_overshoot`` and project row
+       ``low_step_settling``.
+   * - P1
+     - With two synchronizer flops and a registered update, sixteen open-loop cycles a
+       decision put DONE at edge 113, over the 112 allowed.
+     - serious
+     - Not built yet, with D3 (``calibration_timing`` in ``signoff/pending``).
+     - None yet.
+   * - P2
+     - Auxiliary amplifiers outside the chopped section would leave about 170 uV
+       unchopped at ff_hot.
+     - serious
+     - Not built yet. The chopper mode is listed as ``chopper_mode`` in
+       ``signoff/pending``.
+     - None yet.
+   * - P3
+     - A ceiling alone only lowers R_Z, while k at 100 mV already reached 1.95 under
+       mismatch.
+     - serious
+     - MZ of one MRU with the ceiling sized from the gm1 of the noise pass, as D1.
+     - Project rows ``nulling_ratio_mismatch`` and ``loop_plateau``.
+   * - P4
+     - A chopper bench of its own and a transient drift bench would cost more CPU than
+       CI has.
+     - serious
+     - Not built yet (``chopper_mode``). The README keeps the CPU time of every bench
+       in one ``.ci/run``.
+     - The README's CPU table.
+   * - P5
+     - Chopper details: settling at ff_hot, charge injection at OUT1, PHASE returning to
+       0, and the trim range with more tail current.
+     - minor
+     - The trim range is built: the DAC unit is 1 nA with the 1 uA tail, and the raw
+       sigma fell to about 0.21 mV at ss_cold, so the range of 31.5 LSB either side is
+       about 16 sigma there. The chopper details are not built yet (``chopper_mode``).
+     - ``trim_transfer`` LSB at every corner and ``offset_untrimmed``.
+   * - P6
+     - A ceiling left connected during calibration loads OUT1 from the clamped plate,
+       and a trial trimmed to code 51 with -2.47 mV left.
+     - serious
+     - The ceiling's series switch is gated by CALB, so it opens while CAL is high, and
+       is 3/0.13 um so that it conducts at ss_cold, where OUT1 sits near 0.5 V.
+     - ``full`` bench offset rows at every corner with 20 samples, ``offset_snsn``, and
+       the loop rows with samples.

@@ -14,7 +14,7 @@ luzsensetrim is a micropower low-side current-sense amplifier for a battery powe
  IBIAS (250 nA) --> bias: cascoded mirrors, DAC unit bias, replica feed --> tail, M7, DAC, replica
 ```
 
-A two-stage Miller op-amp (pMOS input pair, NMOS common-source second stage) is closed in a non-inverting gain of 8 by eight rppd units. Its compensation is a cap_cmim in series with a triode nMOS, MZ, whose gate comes from a replica of the second stage, so R_Z stays a fixed multiple of 1/gm2 and the nulling zero stays in the left half-plane at every corner and input. During calibration S2 and S4 short both inputs to SNSN, the loop opens, MZ is turned off and the free plate of Cc is held at the replica level. The controller then sets one trim bit at a time and reads the output through a two-inverter detector. Each of the six decisions begins with two clock cycles in closed loop (CAL low), so every trial starts from the linear operating point and not from the rail that the last trial left OUT at. The DAC unit is 0.5 nA. Its half unit sits on Y while CAL is high and on X afterwards, which lifts OUT by half an LSB once the search has ended on the largest code below the null, so the trimmed offset lies within half an LSB either side of zero.
+A two-stage Miller op-amp (pMOS input pair, NMOS common-source second stage) is closed in a non-inverting gain of 8 by eight rppd units. Its compensation is a 2.4 pF cap_cmim in series with a triode nMOS, MZ, whose gate comes from a replica of the second stage, so R_Z stays a fixed multiple of 1/gm2 and the nulling zero stays in the left half-plane at every corner and input. At the bottom of the input range the minimum-length second stage lifts its input above the replica level and MZ alone would run away, so a fixed rppd ceiling in parallel with MZ caps R_Z and with it the loop gain above the nulling zero (`doc/loop_mismatch.rst`). The first stage runs at 1 uA, 500 nA a side, with large input, sink and mirror devices for the noise stretch. During calibration S2 and S4 short both inputs to SNSN, the loop opens, MZ and the ceiling are turned off and the free plate of Cc is held at the replica level. The controller then sets one trim bit at a time and reads the output through a two-inverter detector. Each of the six decisions begins with two clock cycles in closed loop (CAL low), so every trial starts from the linear operating point and not from the rail that the last trial left OUT at. The DAC unit is 1 nA, scaled with the tail current. Its half unit sits on Y while CAL is high and on X afterwards, which lifts OUT by half an LSB once the search has ended on the largest code below the null, so the trimmed offset lies within half an LSB either side of zero.
 
 ## Results
 
