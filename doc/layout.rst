@@ -9,6 +9,14 @@ layers and carries its own SG13G2 spacings. ``make layout`` writes
 ``build/gds/core.gds``. Before it draws anything, the script compares its device table
 with the netlists and stops on any difference in kind, width, length or finger count.
 
+Every line of devices is built from that table (``DEVICES`` and ``CAPS`` in the script), so a
+new width, length or finger count is an edit of one entry there and in the netlist. The tail
+fingers sit at both ends of one strip with the cascode fingers between them, and they fall
+back to separate strips when the finger widths differ. The input pair takes half its fingers
+in each of its two rows. The folding sinks are drawn with ``SINK_FINGERS_PER_LINE`` fingers of
+each sink a line, and the VBN diode is split over the top and bottom lines. The ceiling
+resistor's segment count and length are one entry of the table each.
+
 Floor plan
 ----------
 
@@ -31,7 +39,19 @@ Below it:
 - the op-amp's other nMOS (M6 with its replica M6R, cascodes, auxiliary devices, MZ with its
   replica MR, the nMOS plate clamp and every inverter nMOS),
 - the capacitors Cc, Ccx and Ccy (cap_cmim), with Cc next to the end of the nMOS block
-  that holds MZ.
+  that holds MZ,
+- the ceiling resistor in its own substrate tie ring.
+
+A block below the channel is moved to the right until its own risers fit between those that
+come down from above.
+
+The ceiling resistor is a row of straight rppd segments (``xrf_1`` and up) at 1 um pitch,
+joined in series by Metal1 alternately at the top and the bottom, under one pSD, SalBlock and
+EXTBlock. The script draws EXTBlock (111/0) over the heads and the body as the kit's PCell
+does, because Magic recognises an rppd body only under it. One end rises to Z and the other to
+CEIL, where the switch ``xmrfsw`` (gate on CALB) connects it to OUT1. The switch sits in the
+nMOS block beside the MR and MZ units. LVS merges the segments into one resistor and does not
+compare its body.
 
 Matching
 --------
@@ -43,14 +63,42 @@ Matching
 - M6 and M6R are drawn as pairs of minimum-length fingers that share a drain, each pair on an
   island of the same shape, in the order M M R M M R M M with a dummy island at each end. The
   same island shape gives every unit the same diffusion length and stress.
-- MZ sits between two MR pairs of the same island shape, at the end of the nMOS block that
-  faces Cc.
+- MZ, one unit, sits between the MR units, two on each side. Each of these units is one
+  finger on its own island of the same shape, with a dummy island at each end of the group,
+  at the end of the nMOS block that faces Cc.
 - The output mirror is drawn ABBA (two 1 um fingers for each 2 um device) with dummies.
-- The DAC units are paired fingers that share a drain, in a 4 by 8 common-centroid plan.
-  Bits 5 to 2 have their centroid on the array centre. Bit 1, bit 0 and the half unit
-  cannot, and bit 0 and the half unit sit at line ends because their drains may not
-  share a source diffusion. A spare place holds a dummy pair, and every line ends in a
-  dummy.
+- The DAC units are drawn in a 6 by 6 plan (``UNIT_PLAN``) of islands of one shape, each
+  with two 1u/8u fingers that share the middle diffusion, at a pitch of 18.06 um along the
+  lines and 8.16 um between them. Every unit line gets the same number of Metal2 tracks, so
+  the lines sit at one pitch. Bits 5 to 2 are point-symmetric about the array centre, which
+  the script checks before it draws, so their centroids lie exactly on it. Bit 1, bit 0 and
+  the half unit take three of the four places around the centre, and a dummy island takes
+  the fourth. Bit 0 is one finger with its drain at the end of its island and a dummy finger
+  on the shared diffusion, which keeps the island's shape. Two more dummy islands fill
+  opposite corners, and every line ends in a dummy finger.
+
+.. list-table:: DAC centroids in the drawing against the array centre (um, x along the lines)
+   :header-rows: 1
+
+   * - Bits
+     - x
+     - y
+   * - 5, 4, 3, 2
+     - 0
+     - 0
+   * - 1
+     - -9.03
+     - -4.08
+   * - 0
+     - +4.84
+     - +4.08
+   * - half unit
+     - +9.03
+     - -4.08
+
+The offsets of bit 1, bit 0 and the half unit are half a place or less in each direction,
+where the first drawing had bit 0 and the half unit at the ends of their lines, 67 and 68 um
+from the centre.
 
 Every dummy sits on its own active island with all four terminals on its supply. LVS
 drops only dummies whose terminals are all on one net, so a dummy that shares a drain
@@ -92,8 +140,9 @@ Results
 -------
 
 All figures come from ``signoff run signoff/core.toml -j 2`` on the extracted core
-(Magic, capacitance only), fed from the bias block's schematic and loaded by the
-feedback network and 5 pF (bench ``benches/openloop.sp``).
+(Magic, capacitance only), with one MZ unit and the 32-segment ceiling, fed from the bias
+block's schematic and loaded by the feedback network and 5 pF (bench
+``benches/openloop.sp``).
 
 .. list-table::
    :header-rows: 1
@@ -107,9 +156,9 @@ feedback network and 5 pF (bench ``benches/openloop.sp``).
    * - Own rule script (``make rules``)
      - 0 violations
    * - Area
-     - 59 669 um2 (345.5 by 172.7 um)
+     - 44 935 um2 (299.1 by 150.2 um)
    * - Wiring capacitance (pex)
-     - 1.92 pF in all
+     - 1.93 pF in all
    * - Layout fault ``tests/faults/tie_strip_kind.patch``
      - caught by DRC
 
@@ -121,18 +170,24 @@ The wiring on the nodes that set the poles is larger than the schematic's old es
    * - Net
      - Extracted
      - Former estimate
-   * - X, Y
-     - 105 fF each
+   * - X
+     - 120 fF
+     - 45 fF
+   * - Y
+     - 110 fF
      - 45 fF
    * - OUT1
-     - 36 fF
+     - 37 fF
      - 15 fF
    * - OUT
-     - 72 fF
+     - 75 fF
      - 60 fF
    * - Z
-     - 31 fF
+     - 44 fF
      - 10 fF
+   * - CEIL
+     - 23 fF
+     - none
 
 .. list-table:: Open-loop DC gain of the extracted core (core_dc_gain, at least 70 dB)
    :header-rows: 1
@@ -142,21 +197,22 @@ The wiring on the nodes that set the poles is larger than the schematic's old es
      - 50 mV
      - 100 mV
    * - tt
-     - 86.1 dB
-     - 94.6 dB
-     - 97.1 dB
+     - 85.9 dB
+     - 94.3 dB
+     - 96.8 dB
    * - ss_cold
      - 86.8 dB
      - 93.4 dB
      - 96.1 dB
    * - ff_hot
-     - 79.9 dB
-     - 89.2 dB
-     - 88.3 dB
+     - 75.7 dB
+     - 84.6 dB
+     - 84.3 dB
 
 The same bench on the schematic
 (``signoff sim signoff/core.toml core_openloop --schematic --corner tt,ss_cold,ff_hot``)
-gave 0.2 to 0.4 dB less at every point (worst 79.7 dB at ff_hot and 10 mV).
+gave 0.2 to 0.4 dB less at every point (worst 75.5 dB at ff_hot and 10 mV). The ceiling
+switch costs about 4 dB at ff_hot: without ``xmrfsw`` the schematic gave 79.7 dB at 10 mV.
 
 The models configuration, ``signoff/luzsensetrim.toml``, lists the core as a cell with
 this layout, so every bench there that instantiates ``core`` simulates the extracted

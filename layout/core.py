@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # DEVICES
 # Kind, total width, length and finger count of every drawn device, as in the netlists. For units
-# repeated as single devices (REPEATED) it is the unit's width and the number of units.
+# repeated as single devices (REPEATED) it is the unit's width and the number of units. The layout
+# follows this table, so a new width, length or finger count is an edit here and in the netlist.
 # check_netlists() compares this table with cells/*.spice before anything is drawn.
 DEVICES = {
     # opamp
@@ -34,7 +35,9 @@ DEVICES = {
     "xm6r": ("n", 0.3, 0.13, 4),           # replica of M6U, four single devices
     "xmr": ("n", 1.0, 1.0, 4),             # replica of MRU, four single devices
     "xm7": ("p", 32.0, 4.0, 8),
-    "xmz": ("n", 1.0, 1.0, 2),             # two single devices xmz_1 and xmz_2
+    "xmz": ("n", 1.0, 1.0, 1),             # single devices xmz_1 and up
+    "xmrfsw": ("n", 3.0, 0.13, 1),         # ceiling switch
+    "xrf": ("r", 0.5, 24.0, 32),           # ceiling, straight rppd segments xrf_1 and up in series
     "xmcalp1": ("p", 0.3, 0.5, 1),
     "xmcaln1": ("n", 0.15, 0.13, 1),
     "xmcalp2": ("p", 0.3, 0.5, 1),
@@ -70,7 +73,7 @@ CAPS = {
 PORTS = ["VDDA", "VSS", "INP", "INN", "OUT", "VBP", "VBPC", "VBD", "VBDC", "VGZ", "VZR", "GZSTACK", "CAL",
          "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 BITS = [5, 4, 3, 2, 1, 0]
-REPEATED = ("xm6", "xm6r", "xmz", "xmr")
+REPEATED = ("xm6", "xm6r", "xmz", "xmr", "xrf")
 
 # SG13G2 RULES (um)
 GRID = 0.005
@@ -87,6 +90,9 @@ V1 = 0.19                     # V1.a
 VN = 0.19                     # Vn.a
 MIM_M5_ENC = 0.60             # MIM.c
 MIM_VIA_ENC = 0.36            # MIM.d
+RPPD_PSD = 0.18               # Rppd.b
+RPPD_SAL = 0.20               # Rppd.c, SalBlock to the head contact
+RPPD_HEAD = 0.43              # the kit's head, SalBlock edge to poly end
 VMIM = 0.42                   # as TV1.a
 VMIM_S = 0.84                 # the kit's cmim via pitch less one via
 TV1 = 0.42                    # TV1.a
@@ -106,6 +112,7 @@ LAYERS = {
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "mim": (36, 0),
     "vmim": (129, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "salblock": (28, 0), "extblock": (111, 0), "polyres": (128, 0),
 }
 METAL = ["", "metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
 VIA = ["", "via1", "via2", "via3", "via4", "topvia1"]
@@ -144,8 +151,10 @@ def table_name(name):
         return "xm6r"
     if re.fullmatch(r"xmr_\d+", name):
         return "xmr"
-    if re.fullmatch(r"xmz_\d", name):
+    if re.fullmatch(r"xmz_\d+", name):
         return "xmz"
+    if re.fullmatch(r"xrf_\d+", name):
+        return "xrf"
     if re.fullmatch(r"xm[ij][0-5][pn]", name):
         return f"{name[:3]}_{name[-1]}"
     if re.fullmatch(r"xms[xy][0-3]", name):
@@ -175,6 +184,10 @@ def check_netlists():
                 continue
             key = table_name(name)
             kind = "p" if model.endswith("pmos") else "n"
+            if model == "rppd":
+                kind = "r"
+                if number(params.get("b", "0")) != 0:
+                    problems.append(f"{name}: drawn straight, netlist has b={params['b']}")
             fingers = int(params.get("ng", "1"))
             total = number(params["w"])
             if key in ("xmc", "xmu"):
@@ -519,7 +532,8 @@ def plan_block(x0, lines, supply, outside, forbidden):
     return placed, risers, x1
 
 
-def build_block(cv, kind, x0, y0, lines, supply, outside, forbidden=()):
+def build_block(cv, kind, x0, y0, lines, supply, outside, forbidden=(), tracks=()):
+    """tracks holds the least number of bar tracks for each line, which evens out the line pitch."""
     placed, risers, x1 = plan_block(x0, lines, supply, outside, list(forbidden))
     tie_kind = "n" if kind == "p" else "p"
     spans = {net: [] for net in risers}       # y of every terminal on each riser
@@ -530,9 +544,11 @@ def build_block(cv, kind, x0, y0, lines, supply, outside, forbidden=()):
 
     for index, segs in enumerate(placed):
         line = [seg for seg, _, _ in segs]
+        # one bar for each net, though a net on a single strip with no riser needs none
         nets = []
-        for seg in line:
-            nets += [net for net in seg.diffusions if net not in nets]
+        for net in (net for seg in line for net in seg.diffusions):
+            if net not in nets and (net in risers or sum(seg.diffusions.count(net) for seg in line) > 1):
+                nets.append(net)
         narrow = min(seg.width for seg in line)
         over = narrow >= 1.2 and (len(nets) - 1) * TRACK <= narrow - 1.0
         assert over or all(side == "b" for seg in line for side in seg.sides), f"line {index}: strips up need gates down"
@@ -621,7 +637,8 @@ def build_block(cv, kind, x0, y0, lines, supply, outside, forbidden=()):
             has_top = any(side == "t" for seg in line for side in seg.sides)
             top = top_active + (0.58 if has_top else 0.3) + LEVEL * len(above)
         else:
-            top = bar_y[nets[-1]] + 0.3
+            least = tracks[index] if index < len(tracks) else 0
+            top = top_active + 0.6 + (max(len(nets), least) - 1) * TRACK + 0.3
         if index == len(placed) - 1:
             y1 = top + PAD + TIE_W
             tie_y = y1 - TIE_W
@@ -694,6 +711,56 @@ def build_caps(cv, x0, y0, caps):
     return Block((x0, y0, x1, cy + max(c[3] for c in caps) + MIM_M5_ENC), risers)
 
 
+# CEILING RESISTOR
+
+CEILING_SPACE = 0.5           # poly space between segments
+
+
+def rppd_segment(cv, x, y, width, length):
+    """Body and heads of one straight rppd from x, y; the block draws pSD, SalBlock and EXTBlock over all."""
+    cv.box("polyres", x, y, x + width, y + length)
+    for low, high in ((y - RPPD_HEAD, y), (y + length, y + length + RPPD_HEAD)):
+        cv.box("gatpoly", x, low, x + width, high)
+    for yc in (y - RPPD_SAL - CNT / 2, y + length + RPPD_SAL + CNT / 2):
+        cv.square("cont", x + width / 2, yc, CNT)
+        cv.box("metal1", x + 0.02, yc - 0.15, x + width - 0.02, yc + 0.15)
+
+
+def build_ceiling(cv, x0, y0, first, last):
+    """Straight rppd segments side by side in series from first to last, in a substrate tie ring."""
+    _, width, length, count = DEVICES["xrf"]
+    pitch = width + CEILING_SPACE
+    margin = RPPD_HEAD + 0.5
+    bx0 = x0 + TIE_W + PAD + RPPD_SAL
+    by0 = y0 + TIE_W + PAD + margin
+    bx1 = bx0 + (count - 1) * pitch + width
+    by1 = by0 + length
+    xs = [bx0 + k * pitch for k in range(count)]
+    for x in xs:
+        rppd_segment(cv, x, by0, width, length)
+    cv.box("psd", bx0 - RPPD_PSD, by0 - RPPD_HEAD - RPPD_PSD, bx1 + RPPD_PSD, by1 + RPPD_HEAD + RPPD_PSD)
+    cv.box("salblock", bx0 - RPPD_SAL, by0, bx1 + RPPD_SAL, by1)
+    cv.box("extblock", bx0 - RPPD_SAL, by0 - RPPD_HEAD - RPPD_PSD, bx1 + RPPD_SAL, by1 + RPPD_HEAD + RPPD_PSD)
+
+    # series joins, alternately at the top and the bottom
+    low, high = by0 - RPPD_SAL - CNT / 2, by1 + RPPD_SAL + CNT / 2
+    for k in range(count - 1):
+        yc = high if k % 2 == 0 else low
+        cv.box("metal1", xs[k] + 0.02, yc - 0.15, xs[k + 1] + width - 0.02, yc + 0.15)
+
+    # ends and ring
+    x1 = bx1 + RPPD_SAL + PAD + TIE_W
+    y1 = by1 + margin + PAD + TIE_W
+    tie_ring(cv, "p", x0, y0, x1, y1)
+    ends = {first: (xs[0] + width / 2, low), last: (xs[-1] + width / 2, low if count % 2 == 0 else high)}
+    ends["VSS"] = (snap((ends[first][0] + ends[last][0]) / 2), y0 + TIE_W / 2)
+    for net, (xc, yc) in ends.items():
+        pad_via(cv, 1, xc, yc)
+        cv.square("via2", xc, yc, VN)
+        cv.vwire(3, xc, y0, yc)
+    return Block((x0, y0, x1, y1), {net: xc for net, (xc, _) in ends.items()})
+
+
 # THE CORE
 
 def width_of(name):
@@ -705,6 +772,10 @@ def length_of(name):
     return DEVICES[name][2]
 
 
+def count_of(name):
+    return DEVICES[name][3]
+
+
 def dummy(width, length, supply):
     """A dummy finger on its own island, every terminal on the supply, so LVS drops it."""
     return Seg(width, [length], [supply, supply], ["-"])
@@ -714,47 +785,132 @@ def guarded(seg, supply):
     return [dummy(seg.width, seg.lengths[0], supply), seg, dummy(seg.width, seg.lengths[-1], supply)]
 
 
+def alternate(first, second, fingers):
+    return [first if k % 2 == 0 else second for k in range(fingers + 1)]
+
+
+def device(name, first, gate, second, fingers=None, sides=None):
+    """Fingers of one device on one strip, diffusions alternating from first."""
+    fingers = fingers or count_of(name)
+    return Seg(width_of(name), length_of(name), alternate(first, second, fingers), [gate] * fingers,
+               sides and [sides] * fingers)
+
+
+def strips(parts):
+    """Join segments of one width end to end where they meet on the same net."""
+    joined = [parts[0]]
+    for part in parts[1:]:
+        last = joined[-1]
+        if last.width == part.width and last.diffusions[-1] == part.diffusions[0]:
+            joined[-1] = Seg(last.width, last.lengths + part.lengths, last.diffusions + part.diffusions[1:],
+                             last.gates + part.gates, last.sides + part.sides)
+        else:
+            joined.append(part)
+    return joined
+
+
+def paired(first, second, each):
+    """Fingers of two devices in the order A BB AA BB .., so that neighbours share a drain."""
+    order, letter = [first], second
+    while len(order) < 2 * each:
+        order += [letter] * min(2, 2 * each - len(order))
+        letter = first if letter == second else second
+    return order
+
+
+def matched(width, length, order, drains, gates, source, top=None):
+    """A strip of fingers of two matched devices in the given order, drains on even diffusions."""
+    diffusions = [drains[order[0]]]
+    for k in range(1, len(order) + 1):
+        diffusions.append(source if k % 2 else drains[order[k - 1]])
+    sides = ["t" if letter == top else "b" for letter in order] if top else None
+    return Seg(width, length, diffusions, [gates[letter] for letter in order], sides)
+
+
 def stage_one_lines():
-    w_tail, l_tail, l_casc = width_of("xmtail"), length_of("xmtail"), length_of("xmtailc")
-    w_pair, l_pair = width_of("xminn"), length_of("xminn")
-    return [
-        [Seg(w_tail, [l_tail, l_casc, l_casc, l_tail], ["VDDA", "TAIL", "COMMON", "TAIL", "VDDA"],
-             ["VBP", "VBPC", "VBPC", "VBP"], ["b", "t", "t", "b"])],
-        guarded(Seg(w_pair, l_pair, ["X", "COMMON", "Y", "COMMON", "X"], ["INN", "INP", "INP", "INN"],
-                    ["t", "b", "b", "t"]), "VDDA"),
-        guarded(Seg(w_pair, l_pair, ["Y", "COMMON", "X", "COMMON", "Y"], ["INP", "INN", "INN", "INP"],
-                    ["t", "b", "b", "t"]), "VDDA"),
-    ]
+    # tail fingers at both ends of the strip, its cascode in the middle
+    tail = count_of("xmtail")
+    left, right = tail - tail // 2, tail // 2
+    outer = "VDDA" if left % 2 else "TAIL"
+    parts = [device("xmtail", outer, "VBP", "TAIL" if outer == "VDDA" else "VDDA", left),
+             device("xmtailc", "TAIL", "VBPC", "COMMON", sides="t")]
+    if right:
+        parts.append(device("xmtail", "TAIL", "VBP", "VDDA", right))
+    lines = [strips(parts)]
+
+    # input pair, common-centroid in two rows, XYYX over YXXY by drain
+    fingers, width, length = count_of("xminn"), width_of("xminn"), length_of("xminn")
+    drains, gates = {"n": "X", "p": "Y"}, {"n": "INN", "p": "INP"}
+    for first, second, each in (("n", "p", fingers - fingers // 2), ("p", "n", fingers // 2)):
+        if each:
+            strip = matched(width, length, paired(first, second, each), drains, gates, "COMMON", top=first)
+            lines.append(guarded(strip, "VDDA"))
+    return lines
+
+
+SINK_FINGERS_PER_LINE = 2     # of each folding sink
 
 
 def sink_lines():
-    w_sink, l_sink = width_of("xmsinkx"), length_of("xmsinkx")
-    w_diode = width_of("xmbiasd")
-    diode = guarded(Seg(w_diode, l_sink, ["VBN", "VSS", "VBN"], ["VBN", "VBN"]), "VSS")
-    quad = lambda a, b: guarded(Seg(w_sink, l_sink, [a, "VSS", b, "VSS", a], ["VBN"] * 4), "VSS")
-    pair = guarded(Seg(w_sink, l_sink, ["X", "VSS", "Y"], ["VBN", "VBN"]), "VSS")
-    # each quad is symmetric on its own, so only the XY line moves the centroids
-    return [diode, quad("X", "Y"), quad("Y", "X"), pair, quad("Y", "X"), quad("X", "Y"), quad("Y", "X"), diode]
+    fingers, width, length = count_of("xmsinkx"), width_of("xmsinkx"), length_of("xmsinkx")
+    drains, gates = {"x": "X", "y": "Y"}, {"x": "VBN", "y": "VBN"}
+
+    # lines of both sinks, alternating which sink is outside
+    full, rest = divmod(fingers, SINK_FINGERS_PER_LINE)
+    lines = []
+    for index in range(full):
+        first, second = ("x", "y") if index % 2 == 0 else ("y", "x")
+        lines.append(matched(width, length, paired(first, second, SINK_FINGERS_PER_LINE), drains, gates, "VSS"))
+    if rest:
+        # the one line that moves the centroids, kept in the middle
+        lines.insert(full // 2, matched(width, length, paired("x", "y", rest), drains, gates, "VSS"))
+
+    # the VBN diode split over the top and bottom lines
+    diode = count_of("xmbiasd")
+    ends = [device("xmbiasd", "VBN", "VBN", "VSS", diode - diode // 2)]
+    if diode // 2:
+        ends.append(device("xmbiasd", "VBN", "VBN", "VSS", diode // 2))
+    lines = [ends[0]] + lines + ends[1:]
+    return [guarded(seg, "VSS") for seg in lines]
+
+
+def mirror_line():
+    """The output mirror ABBA, each device split in two fingers when the netlist has one."""
+    fingers = max(2, count_of("xmmirx"))
+    width = DEVICES["xmmirx"][1] / fingers
+    order = paired("x", "y", fingers)
+    return guarded(matched(width, length_of("xmmirx"), order, {"x": "MIRROR", "y": "OUT1"},
+                           {"x": "MIRROR", "y": "MIRROR"}, "VDDA"), "VDDA")
+
+
+def twins(name_a, drain_a, name_b, drain_b, gate, source):
+    """Two matched devices on one strip, around one shared source when each has a single finger."""
+    each = count_of(name_a)
+    if each == 1:
+        return [Seg(width_of(name_a), length_of(name_a), [drain_a, source, drain_b], [gate, gate])]
+    order = paired("a", "b", each)
+    return [matched(width_of(name_a), length_of(name_a), order, {"a": drain_a, "b": drain_b},
+                    {"a": gate, "b": gate}, source)]
 
 
 def pmos_lines():
-    w7, l7 = width_of("xm7"), length_of("xm7")
-    w_mirror, l_mirror = width_of("xmmirx") / 2, length_of("xmmirx")
     return [
-        guarded(Seg(w7, l7, ["VDDA", "OUT"] * 4 + ["VDDA"], ["VBP"] * 8), "VDDA"),
-        guarded(Seg(w_mirror, l_mirror, ["MIRROR", "VDDA", "OUT1", "VDDA", "MIRROR"], ["MIRROR"] * 4), "VDDA"),
-        [Seg(width_of("xmauxsx"), length_of("xmauxsx"), ["VCX", "VDDA", "VCY"], ["VBP", "VBP"]),
-         Seg(width_of("xmbias"), length_of("xmbias"), ["VBN", "VDDA"], ["VBP"])],
-        [Seg(width_of("xmcalp1"), length_of("xmcalp1"), ["CALB", "VDDA"], ["CAL"]),
-         Seg(width_of("xmcalp2"), length_of("xmcalp2"), ["VDDA", "CALD"], ["CALB"]),
-         Seg(width_of("xmclampp1"), length_of("xmclampp1"), ["Z", "CLAMPP"], ["CALB"]),
-         Seg(width_of("xmclampp2"), length_of("xmclampp2"), ["CLAMPP", "VZR"], ["CALB"])],
+        guarded(device("xm7", "VDDA", "VBP", "OUT"), "VDDA"),
+        mirror_line(),
+        twins("xmauxsx", "VCX", "xmauxsy", "VCY", "VBP", "VDDA") + [device("xmbias", "VBN", "VBP", "VDDA")],
+        [device("xmcalp1", "CALB", "CAL", "VDDA"),
+         device("xmcalp2", "VDDA", "CALB", "CALD"),
+         device("xmclampp1", "Z", "CALB", "CLAMPP"),
+         device("xmclampp2", "CLAMPP", "CALB", "VZR")],
     ]
 
 
 def pair_island(width, length, drain, gate, source="VSS"):
-    """Two fingers that share a drain, the island that every M6, M6R, MZ and MR unit pair uses."""
+    """Two fingers that share a drain, the island that every M6 and M6R unit pair uses."""
     return Seg(width, length, [source, drain, source], [gate, gate])
+
+
+SECOND_STAGE = "MMRMMRMM"     # M6 and M6R unit pairs, centroids on the line's axis
 
 
 def nmos_lines():
@@ -762,68 +918,90 @@ def nmos_lines():
     w6r, l6r = width_of("xm6r"), length_of("xm6r")
     wz, lz = width_of("xmz"), length_of("xmz")
     wr, lr = width_of("xmr"), length_of("xmr")
-    small = width_of("xmcaln1"), length_of("xmcaln1")
+    assert 2 * SECOND_STAGE.count("M") == count_of("xm6") and 2 * SECOND_STAGE.count("R") == count_of("xm6r"), \
+        "SECOND_STAGE does not hold the M6 and M6R units of the table"
 
-    # M6R pairs sit among the M6 pairs on islands of one shape, with centroids on the line's axis
+    # M6R pairs sit among the M6 pairs on islands of one shape
     second_stage = [Seg(w6, l6, ["VSS"] * 3, ["-", "-"])]
-    for unit in "MMRMMRMM":
+    for unit in SECOND_STAGE:
         second_stage.append(pair_island(w6, l6, "OUT", "OUT1") if unit == "M" else pair_island(w6r, l6r, "VZR", "VZR"))
     second_stage.append(Seg(w6, l6, ["VSS"] * 3, ["-", "-"]))
 
-    # MZ between the two MR pairs, at the end of the block that faces Cc
-    nulling = [pair_island(wr, lr, "GZSTACK", "GZSTACK", "VZR"), Seg(wz, lz, ["Z", "OUT1", "Z"], ["VGZ", "VGZ"]),
-               pair_island(wr, lr, "GZSTACK", "GZSTACK", "VZR")]
+    # MZ among the MR units, every unit on a single-finger island of one shape, at the end that faces Cc
+    replicas = [Seg(wr, lr, ["GZSTACK", "VZR"], ["GZSTACK"]) for _ in range(count_of("xmr"))]
+    half = len(replicas) // 2
+    nulling = replicas[:half] + [Seg(wz, lz, ["Z", "OUT1"], ["VGZ"]) for _ in range(count_of("xmz"))] + replicas[half:]
+    nulling = [dummy(wr, lr, "VSS")] + nulling + [dummy(wr, lr, "VSS")]
 
     inverters = []
     for bit in BITS:
-        inverters += [Seg(*small, [f"TRIMB{bit}", "VSS"], [f"TRIM{bit}"]),
-                      Seg(*small, ["VSS", f"TRIMD{bit}"], [f"TRIMB{bit}"])]
+        inverters += [device("xmi_n", f"TRIMB{bit}", f"TRIM{bit}", "VSS"),
+                      device("xmj_n", "VSS", f"TRIMB{bit}", f"TRIMD{bit}")]
     # the DAC keeps its own CAL inverters, named DCALB and DCALD here
-    inverters += [Seg(*small, ["DCALB", "VSS"], ["CAL"]),
-                  Seg(*small, ["VSS", "DCALD"], ["DCALB"])]
+    inverters += [device("xmcin", "DCALB", "CAL", "VSS"),
+                  device("xmcjn", "VSS", "DCALB", "DCALD")]
     return [
         second_stage,
-        [Seg(width_of("xmauxx"), length_of("xmauxx"), ["VCX", "VSS"], ["X"]),
-         Seg(width_of("xmcasx"), length_of("xmcasx"), ["MIRROR", "X"], ["VCX"]),
-         Seg(width_of("xmcasy"), length_of("xmcasy"), ["Y", "OUT1"], ["VCY"]),
-         Seg(width_of("xmauxy"), length_of("xmauxy"), ["VSS", "VCY"], ["Y"])],
-        [Seg(*small, ["CALB", "VSS"], ["CAL"]),
-         Seg(*small, ["VSS", "CALD"], ["CALB"]),
-         Seg(*small, ["VZR", "CLAMP"], ["CALD"]),
-         Seg(*small, ["CLAMP", "Z"], ["CALD"])] + nulling,
+        [device("xmauxx", "VCX", "X", "VSS"),
+         device("xmcasx", "MIRROR", "VCX", "X"),
+         device("xmcasy", "Y", "VCY", "OUT1"),
+         device("xmauxy", "VSS", "Y", "VCY")],
+        [device("xmcaln1", "CALB", "CAL", "VSS"),
+         device("xmcaln2", "VSS", "CALB", "CALD"),
+         device("xmclamp2", "VZR", "CALD", "CLAMP"),
+         device("xmclamp1", "CLAMP", "CALD", "Z"),
+         device("xmrfsw", "CEIL", "CALB", "OUT1")] + nulling,
         inverters,
     ]
 
 
-# Common-centroid plan of the unit sources, in pairs of fingers that share a drain. The spare
-# place (None) holds a dummy pair, bit 0 ends line 0 and the half unit starts line 3.
+# Common-centroid plan of the unit sources, every place an island of two fingers of one shape,
+# line 0 at the bottom. The plan is point-symmetric for bits 5 to 2. Bit 1, bit 0 and the half
+# unit (H) take three of the four places around the centre, and None is a dummy island.
 UNIT_PLAN = [
-    [5, 4, 5, 3, 1, 5, 4, 5],
-    [4, 5, 2, 5, 5, 3, 5, 4],
-    [4, 5, 3, 5, 5, 2, 5, 4],
-    [5, 4, 5, None, 3, 5, 4, 5],
+    [None, 5, 4, 5, 4, 5],
+    [4, 5, 2, 5, 3, 5],
+    [5, 3, 1, "H", 4, 5],
+    [5, 4, None, 0, 3, 5],
+    [5, 3, 5, 2, 5, 4],
+    [5, 4, 5, 4, 5, None],
 ]
 
 
+def check_unit_plan():
+    """Every bit has its units, and bits 5 to 2 are point-symmetric about the array centre."""
+    rows, columns = len(UNIT_PLAN), len(UNIT_PLAN[0])
+    places = {}
+    for row, plan in enumerate(UNIT_PLAN):
+        assert len(plan) == columns, "UNIT_PLAN lines differ in length"
+        for column, entry in enumerate(plan):
+            places.setdefault(entry, []).append((column, row))
+    for bit in BITS:
+        assert len(places.get(bit, [])) == max(1, 2 ** bit // 2), f"bit {bit} has the wrong number of places"
+    assert len(places.get("H", [])) == 1
+    for bit in (5, 4, 3, 2):
+        mirrored_places = sorted((columns - 1 - c, rows - 1 - r) for c, r in places[bit])
+        assert mirrored_places == sorted(places[bit]), f"bit {bit} is not common-centroid"
+
+
 def dac_array_lines():
+    check_unit_plan()
     w_unit, l_unit = width_of("xmu"), length_of("xmu")
     w_casc, l_casc = width_of("xmc"), length_of("xmc")
     lines = []
-    for index, plan in enumerate(UNIT_PLAN):
+    for plan in UNIT_PLAN:
         line = [dummy(w_unit, l_unit, "VDDA")]
-        diffusions, gates = (["HALF", "HALFMID", "VDDA"], ["VBD", "VBD"]) if index == 3 else (["VDDA"], [])
-        for bit in plan:
-            if bit is None:
-                line.append(Seg(w_unit, l_unit, diffusions, gates))
+        for entry in plan:
+            if entry is None:
                 line.append(Seg(w_unit, l_unit, ["VDDA"] * 3, ["-", "-"]))
-                diffusions, gates = ["VDDA"], []
-                continue
-            diffusions += [f"UNIT{bit}", "VDDA"]
-            gates += ["VBD", "VBD"]
-        if index == 0:
-            diffusions.append("UNIT0")
-            gates.append("VBD")
-        line += [Seg(w_unit, l_unit, diffusions, gates), dummy(w_unit, l_unit, "VDDA")]
+            elif entry == "H":
+                line.append(Seg(w_unit, l_unit, ["HALF", "HALFMID", "VDDA"], ["VBD", "VBD"]))
+            elif entry == 0:
+                # one finger and a dummy, which keeps the island's shape
+                line.append(Seg(w_unit, l_unit, ["UNIT0", "VDDA", "VDDA"], ["VBD", "-"]))
+            else:
+                line.append(Seg(w_unit, l_unit, ["VDDA", f"UNIT{entry}", "VDDA"], ["VBD", "VBD"]))
+        line.append(dummy(w_unit, l_unit, "VDDA"))
         lines.append(line)
 
     def cascode(bit, count):
@@ -835,6 +1013,15 @@ def dac_array_lines():
     lines.append([cascode(4, 16), cascode(3, 8), cascode(2, 4), cascode(1, 2), cascode(0, 1),
                   Seg(width_of("xmhc"), length_of("xmhc"), ["HALF", "STEERH"], ["VBDC"])])
     return lines
+
+
+def dac_tracks():
+    """The unit lines all get as many bar tracks as the fullest, so that they sit at one pitch."""
+    counts = []
+    for line in dac_array_lines()[:len(UNIT_PLAN)]:
+        nets = {net for seg in line for net in seg.diffusions if net != "HALFMID"}
+        counts.append(len(nets))
+    return [max(counts)] * len(UNIT_PLAN)
 
 
 def dac_switch_lines():
@@ -872,30 +1059,38 @@ def clear_of(risers, forbidden):
 
 def draw_core():
     cv = Canvas("core")
-    shared = {"X", "Y", "VBN", "VCX", "VCY", "MIRROR", "OUT1", "Z", "CALB", "CALD", "DCALB", "DCALD", "STEERH"}
+    shared = {"X", "Y", "VBN", "VCX", "VCY", "MIRROR", "OUT1", "Z", "CEIL", "CALB", "CALD", "DCALB", "DCALD",
+              "STEERH"}
     shared |= {f"{name}{bit}" for name in ("TRIMB", "TRIMD", "STEER") for bit in BITS}
     outside = set(PORTS) | shared
     caps = [("Z", "OUT", *CAPS["xcc"]), ("VCX", "VSS", *CAPS["xccx"]), ("VCY", "VSS", *CAPS["xccy"])]
     nets = set()
     for lines in (dac_array_lines(), dac_switch_lines(), stage_one_lines(), sink_lines(), nmos_lines(), pmos_lines()):
         nets |= {net for line in lines for seg in line for net in seg.diffusions + seg.gates if net in outside}
-    nets |= {net for cap in caps for net in cap[:2]} | {"VDDA", "VSS"}
+    nets |= {net for cap in caps for net in cap[:2]} | {"VDDA", "VSS", "Z", "CEIL"}
     order = PORTS + sorted(nets - set(PORTS))
     height = 2 * CHANNEL_GAP + (len(order) - 1) * TRACK
 
     # ABOVE THE CHANNEL: the DAC array, the input stage and the folding sinks
     blocks, x = [], 0.0
-    for kind, lines, supply in (("p", dac_array_lines(), "VDDA"), ("p", stage_one_lines(), "VDDA"),
-                                ("n", sink_lines(), "VSS")):
-        block = build_block(cv, kind, x, height, lines, supply, outside)
+    for kind, lines, supply, tracks in (("p", dac_array_lines(), "VDDA", dac_tracks()),
+                                        ("p", stage_one_lines(), "VDDA", ()), ("n", sink_lines(), "VSS", ())):
+        block = build_block(cv, kind, x, height, lines, supply, outside, tracks=tracks)
         blocks.append(block)
         x = block.box[2] + BLOCK_GAP + NW_ENC_N
     above = [xr for block in blocks for xr in block.risers.values()]
 
-    # BELOW IT: DAC switches, pMOS and nMOS of the op-amp, then the capacitors with Cc next to MZ
+    # BELOW IT: DAC switches, pMOS and nMOS of the op-amp, the capacitors with Cc next to MZ, the ceiling
     x = 0.0
     for kind, lines, supply in (("p", dac_switch_lines(), "VDDA"), ("p", pmos_lines(), "VDDA"),
                                 ("n", nmos_lines(), "VSS")):
+        # a block too crowded by the risers from above slides along until its own fit
+        for step in range(200):
+            try:
+                plan_block(x, lines, supply, outside, above)
+                break
+            except RuntimeError:
+                x += 1.0
         block = mirrored(build_block, cv, kind, x, 0.0, lines, supply, outside, above)
         blocks.append(block)
         x = block.box[2] + BLOCK_GAP + NW_ENC_N
@@ -903,7 +1098,12 @@ def draw_core():
     scratch = Canvas("trial")
     while not clear_of(build_caps(scratch, x, 0.0, caps).risers, above):
         x += 0.1
-    blocks.append(mirrored(build_caps, cv, x, 0.0, caps))
+    caps_block = mirrored(build_caps, cv, x, 0.0, caps)
+    blocks.append(caps_block)
+    x = caps_block.box[2] + BLOCK_GAP
+    while not clear_of(build_ceiling(scratch, x, 0.0, "Z", "CEIL").risers, above):
+        x += 0.1
+    blocks.append(mirrored(build_ceiling, cv, x, 0.0, "Z", "CEIL"))
 
     # CHANNEL
     taps = {}
