@@ -8,7 +8,7 @@ OPEN_LOOP := build/bench/sense_open.spice
 LOCAL_LOOP := build/bench/sense_local.spice
 TRIM_TRANSFER := build/bench/sense_trim.spice
 
-.PHONY: all build layout png rules check test signoff gmid crossings mismatch curves flow yield clean
+.PHONY: all build layout merged png rules check test signoff gmid crossings mismatch curves flow yield clean
 
 all: build
 	$(SIGNOFF) sim $(CONFIG) full --corner tt --samples 0
@@ -54,6 +54,16 @@ test: build $(DEPS)
 
 # The core's drawing, and the picture of it in doc/, which needs KLayout's Python
 layout: $(GDS)
+
+# Magic's netlist of the core with each device's fingers merged into one instance, for trial runs
+# outside CI (doc/layout.rst)
+MERGED := build/extracted/core_merged.spice
+
+merged: $(MERGED)
+
+$(MERGED): $(GDS) tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice $@
 
 png: $(GDS)
 	$(PYTHON_EXE) tools/layout_png.py $(GDS) doc/core_layout.png

@@ -111,6 +111,89 @@ def phase_margin(frequency, loop_gain):
     return crossover, 180.0 + math.degrees(phase_at)
 
 
+def unity_crossings(frequency, loop_gain):
+    """Frequency and phase margin at every crossing of |T| = 1, in rising frequency.
+
+    The phase is unwrapped from the lowest frequency, so a crossing that lies past
+    -180 degrees has a negative margin. The gain must start above one, as negative
+    feedback, and end below one.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain)
+    if frequency.size < 3 or loop_gain.shape != frequency.shape:
+        raise MeasurementError("too few points, or frequency and loop gain of unequal length")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("frequencies must be positive and rising")
+    magnitude = np.abs(loop_gain)
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude == 0):
+        raise MeasurementError("loop gain that is zero or not finite")
+    if magnitude[0] <= 1:
+        raise MeasurementError("loop gain below one at the lowest frequency")
+    if magnitude[-1] >= 1:
+        raise MeasurementError("loop gain still one or more at the highest frequency")
+    phase = np.unwrap(np.angle(loop_gain))
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasurementError("loop gain is not negative feedback at the lowest frequency")
+
+    log_m = np.log(magnitude)
+    log_f = np.log(frequency)
+    above = log_m > 0
+    crossings = []
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        fraction = -log_m[index] / (log_m[index + 1] - log_m[index])
+        crossover = math.exp(log_f[index] + fraction * (log_f[index + 1] - log_f[index]))
+        phase_at = phase[index] + fraction * (phase[index + 1] - phase[index])
+        crossings.append((crossover, 180.0 + math.degrees(phase_at)))
+    return crossings
+
+
+# Every loop here falls as an integrator through |T| = 10, so f |T| there is the unity frequency
+# f_u that the loop would have without the nulling zero. The zero adds a flat term P in quadrature,
+# |T|^2 = (f_u/f)^2 + P^2, which is read from twice to twenty times f_u, above the knee and below
+# the far poles. Reading it from f_u and not from the crossover keeps a plateau above one in view.
+INTEGRATOR_LEVEL = 10.0
+PLATEAU_START = 2.0
+PLATEAU_END = 20.0
+
+
+def integrator_unity(frequency, loop_gain):
+    """f |T| where |T| first falls to INTEGRATOR_LEVEL."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(loop_gain))
+    below = np.nonzero(magnitude <= INTEGRATOR_LEVEL)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasurementError(f"loop gain does not fall through {INTEGRATOR_LEVEL:g} in the sweep")
+    index = below[0]
+    log_f = np.log(frequency[index - 1:index + 1])
+    log_m = np.log(magnitude[index - 1:index + 1])
+    fraction = (math.log(INTEGRATOR_LEVEL) - log_m[0]) / (log_m[1] - log_m[0])
+    return INTEGRATOR_LEVEL * math.exp(log_f[0] + fraction * (log_f[1] - log_f[0]))
+
+
+def plateau(frequency, loop_gain):
+    """Level P at which the nulling zero flattens the loop gain, gm1 (R_Z - 1/gm2) / 8.
+
+    P is the largest sqrt(|T|^2 - (f_u/f)^2) between PLATEAU_START and PLATEAU_END times
+    f_u, and zero where the far poles keep |T| below the integrator throughout. Where |T|
+    rises back through one, P is at least the highest |T| past that crossing.
+    """
+    crossings = unity_crossings(frequency, loop_gain)
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(loop_gain))
+    unity = integrator_unity(frequency, loop_gain)
+    if frequency[-1] < PLATEAU_END * unity:
+        raise MeasurementError("the sweep ends before the plateau span")
+    span = (frequency >= PLATEAU_START * unity) & (frequency <= PLATEAU_END * unity)
+    if np.count_nonzero(span) < 5:
+        raise MeasurementError("too few points in the plateau span")
+
+    excess = magnitude[span] ** 2 - (unity / frequency[span]) ** 2
+    level = math.sqrt(max(excess.max(), 0.0))
+    if len(crossings) > 1:
+        level = max(level, magnitude[frequency >= crossings[1][0]].max())
+    return level
+
+
 def nulling_ratio(frequency, v_out1, v_z, v_out, i_ccref, branch_frequency):
     """R_Z gm2 of the second stage from the loop bench's current run.
 
@@ -158,6 +241,21 @@ def settling_time(time, value, step_time, end_time, band):
     return settled
 
 
+def overshoot(time, value, step_time, end_time, rising):
+    """How far value passes its value at end_time after a step, in the step's direction.
+
+    A trace that approaches its final value from one side gives zero.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    window = (time >= step_time) & (time <= end_time)
+    if np.count_nonzero(window) < 3:
+        raise MeasurementError("too few points in the overshoot window")
+    v = value[window]
+    beyond = v.max() - v[-1] if rising else v[-1] - v.min()
+    return max(beyond, 0.0)
+
+
 # CALIBRATION STATE
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
@@ -190,6 +288,13 @@ def least(*values):
     if not values:
         raise MeasurementError("no values")
     return min(values)
+
+
+def largest(*values):
+    """The largest of several swings."""
+    if not values:
+        raise MeasurementError("no values")
+    return max(values)
 
 
 def slowest(*times):
@@ -235,6 +340,25 @@ def read_trim_transfer(text):
     return nulls, calibrations
 
 
+def read_swings(text):
+    """Peak-to-peak values of OUT from `swing LOW HIGH` lines, one line a calibration."""
+    swings = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "swing":
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError as error:
+            raise MeasurementError(f"garbled swing line: {line.strip()}") from error
+        if len(values) != 2 or not all(math.isfinite(value) and value >= 0 for value in values):
+            raise MeasurementError(f"garbled swing line: {line.strip()}")
+        swings.extend(values)
+    if not swings:
+        raise MeasurementError("no swing lines")
+    return swings
+
+
 def whole_code(value):
     code = round(value)
     if abs(value - code) > 0.01 or not 0 <= code <= 63:
@@ -276,3 +400,131 @@ def trim_transfer(nulls, calibrations):
 
     return {"lsb": lsb, "window_low": min(residuals), "window_high": max(residuals),
             "zones": zones}
+
+
+# NOISE SHARES
+
+NOISE_SHARES = ("pair", "sinks", "mirror", "cascodes", "auxiliary", "divider")
+
+NOISE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(.*)$")
+
+
+def read_noise_print(text):
+    """Output noise at one frequency from ngspice's `print all` in the noise1 plot.
+
+    Returns the output and input densities and every `onoise_` entry (device totals
+    and their components), all in V/rtHz at the output.
+    """
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = NOISE_LINE.match(line)
+        if not match:
+            if line.lstrip().startswith("onoise_n.") and "=" in line:
+                continue  # a resistor's component, named with spaces
+            raise MeasurementError(f"garbled noise line: {line.strip()}")
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise MeasurementError(f"garbled noise line: {line.strip()}") from error
+        if not math.isfinite(value) or value < 0:
+            raise MeasurementError(f"noise density that is negative or not finite: {line.strip()}")
+        values[match.group(1)] = value
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if name not in values:
+            raise MeasurementError(f"{name} missing from the noise print")
+    entries = {name[len("onoise_"):]: value for name, value in values.items()
+               if name.startswith("onoise_n.")}
+    return values["onoise_spectrum"], values["inoise_spectrum"], entries
+
+
+def read_device_nets(text):
+    """Nets of each device in ngspice's `listing expand`, as local net names.
+
+    A net keeps only its last hierarchical component, lower case, and the
+    extracted core's `xamp_` prefix is dropped, so the schematic's
+    xdut.xcore.xamp.vbn and the extraction's xdut.xcore.xamp_vbn are both vbn.
+    """
+    nets = {}
+    for line in text.splitlines():
+        match = LISTING_LINE.match(line)
+        if not match:
+            continue
+        words = match.group(2).split()
+        terminals = []
+        for word in words:
+            if "=" in word or ":" in word:
+                break
+            terminals.append(local_net(word))
+        nets[match.group(1)] = tuple(terminals)
+    if not nets:
+        raise MeasurementError("no devices in the listing")
+    return nets
+
+
+def local_net(net):
+    name = net.rsplit(".", 1)[-1].lower()
+    return name[len("xamp_"):] if name.startswith("xamp_") else name
+
+
+def noise_share(device, nets):
+    """The first-stage share that a device's noise counts in, or None.
+
+    MOS terminals are drain, gate, source, bulk. Magic may swap drain and source,
+    so the two are taken as a pair.
+    """
+    if ".xfeedback." in device:
+        return "divider"
+    if not device.endswith(("nsg13_lv_nmos", "nsg13_lv_pmos")) or len(nets) < 4:
+        return None
+    gate = nets[1]
+    channel = {nets[0], nets[2]}
+    if gate in ("inp", "inn") and "common" in channel:
+        return "pair"
+    if gate == "vbn" and channel & {"x", "y"}:
+        return "sinks"
+    if gate == "mirror":
+        return "mirror"
+    if gate in ("vcx", "vcy"):
+        return "cascodes"
+    if channel & {"vcx", "vcy"}:
+        return "auxiliary"
+    return None
+
+
+def noise_shares(output_density, input_density, entries, nets):
+    """Input-referred noise of each first-stage share, and of the rest, in V/rtHz.
+
+    entries holds the output noise of each device by name, nets the devices of the
+    listing. Device noise is uncorrelated, so a share is the root of the sum of its
+    squares divided by the gain. A share with no device fails, as does a listed device
+    without noise or device noise that does not add up to the output density.
+    """
+    if input_density <= 0 or output_density <= 0:
+        raise MeasurementError("noise density is not positive")
+    gain = output_density / input_density
+    powers = {share: 0.0 for share in NOISE_SHARES}
+    counts = {share: 0 for share in NOISE_SHARES}
+    rest = 0.0
+    for device, terminals in nets.items():
+        if device not in entries:
+            raise MeasurementError(f"no noise for {device}")
+        density = entries[device]
+        share = noise_share(device, terminals)
+        if share is None:
+            rest += density ** 2
+        else:
+            powers[share] += density ** 2
+            counts[share] += 1
+    empty = [share for share in NOISE_SHARES if counts[share] == 0]
+    if empty:
+        raise MeasurementError("no device found for " + ", ".join(empty))
+    total = sum(powers.values()) + rest
+    if abs(math.sqrt(total) / output_density - 1) > 0.01:
+        raise MeasurementError(
+            f"device noise adds up to {math.sqrt(total):.4g}, output noise is {output_density:.4g}")
+    shares = {share: math.sqrt(power) / gain for share, power in powers.items()}
+    shares["rest"] = math.sqrt(rest) / gain
+    return shares

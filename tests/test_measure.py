@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -126,6 +127,94 @@ def test_phase_margin_rejects_positive_feedback_and_no_crossing():
         measure.phase_margin(frequency, loop / 1e4)
 
 
+def nulled_loop(frequency, unity, zero, far_pole):
+    """An integrator with a nulling zero and two far poles, plateau unity / zero."""
+    s = 2j * math.pi * frequency
+    return (2 * math.pi * unity / (s + 2 * math.pi * 10.0)) * (1 + s / (2 * math.pi * zero)) \
+        / (1 + s / (2 * math.pi * far_pole)) ** 2
+
+
+def test_unity_crossing_and_plateau_of_nulled_loop():
+    frequency = np.logspace(1, 8, 701)
+    loop = nulled_loop(frequency, 1e5, 2.5e5, 5e7)
+    crossings = measure.unity_crossings(frequency, loop)
+    assert len(crossings) == 1
+    dense = np.logspace(4, 6, 200001)
+    dense_loop = nulled_loop(dense, 1e5, 2.5e5, 5e7)
+    index = np.nonzero(np.abs(dense_loop) <= 1)[0][0]
+    assert crossings[0][0] == pytest.approx(dense[index], rel=0.005)
+    assert crossings[0][1] == pytest.approx(180 + math.degrees(np.angle(dense_loop[index])), abs=0.3)
+    assert measure.plateau(frequency, loop) == pytest.approx(0.4, rel=0.01)
+    assert measure.plateau(frequency, nulled_loop(frequency, 1e5, 1.25e5, 5e7)) == pytest.approx(0.8, rel=0.01)
+
+
+def test_plateau_above_one_reads_above_one():
+    frequency = np.logspace(1, 8, 701)
+    loop = nulled_loop(frequency, 1e5, 5e4, 1e6)
+    crossings = measure.unity_crossings(frequency, loop)
+    assert len(crossings) == 1 and crossings[0][0] > 1e6
+    assert 1.8 < measure.plateau(frequency, loop) < 2.0
+
+
+def test_plateau_of_plain_integrator_is_zero():
+    frequency = np.logspace(1, 8, 701)
+    loop = nulled_loop(frequency, 1e5, 1e12, 1e6)
+    assert measure.plateau(frequency, loop) == 0.0
+
+
+def broken_line(x, points):
+    return np.interp(x, [p[0] for p in points], [p[1] for p in points])
+
+
+def three_crossing_loop(phase_points):
+    """|T| falls through one at 100 kHz, rises through it again and falls once more.
+
+    Magnitude and phase are straight in log f between breakpoints on the grid, so the
+    crossings and the margins there are exact.
+    """
+    x = np.linspace(1, 8, 1401)
+    log_magnitude = broken_line(x, [(1, 4), (5.5, -0.5), (6, 0.1), (8, -2.9)])
+    phase = np.radians(broken_line(x, phase_points))
+    return 10 ** x, 10 ** log_magnitude * np.exp(1j * phase)
+
+
+CROSSINGS_X = (5.0, 5.5 + 0.5 / 1.2, 6.0 + 0.1 / 1.5)
+
+
+@pytest.mark.parametrize("phase_points, margins", [
+    ([(1, -10), (4, -10), (5, -90), (8, -180)], [90 - 30 * (x - 5) for x in CROSSINGS_X]),
+    ([(1, -10), (4, -10), (5, -140), (8, -20)], [40 + 40 * (x - 5) for x in CROSSINGS_X]),
+])
+def test_every_crossing_is_read_and_the_least_margin_found(phase_points, margins):
+    frequency, loop = three_crossing_loop(phase_points)
+    crossings = measure.unity_crossings(frequency, loop)
+    assert [f for f, _ in crossings] == pytest.approx([10 ** x for x in CROSSINGS_X], rel=1e-6)
+    assert [m for _, m in crossings] == pytest.approx(margins, abs=1e-6)
+    assert min(m for _, m in crossings) == pytest.approx(min(margins), abs=1e-6)
+    assert measure.plateau(frequency, loop) == pytest.approx(10 ** 0.1, rel=1e-6)
+
+
+def test_crossings_and_plateau_reject_bad_input():
+    frequency = np.logspace(1, 8, 701)
+    loop = nulled_loop(frequency, 1e5, 2.5e5, 5e7)
+    with pytest.raises(MeasurementError):
+        measure.unity_crossings(frequency, -loop)
+    with pytest.raises(MeasurementError):
+        measure.unity_crossings(frequency[:400], loop[:400])
+    with pytest.raises(MeasurementError):
+        measure.unity_crossings(frequency, loop[:-1])
+    with pytest.raises(MeasurementError):
+        measure.unity_crossings(frequency[::-1], loop[::-1])
+    garbled = loop.copy()
+    garbled[300] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.unity_crossings(frequency, garbled)
+    with pytest.raises(MeasurementError):
+        measure.plateau(frequency[:520], loop[:520])
+    with pytest.raises(MeasurementError):
+        measure.plateau(frequency[350:], loop[350:])
+
+
 # SETTLING
 
 def test_settling_of_exponentials_both_edges():
@@ -152,6 +241,44 @@ def test_settling_counts_from_the_step_and_needs_a_settled_end():
         measure.settling_time(time, ramp, 0.0, 40e-6, 0.4e-3)
     with pytest.raises(MeasurementError):
         measure.settling_time(time, step, 39.999e-6, 40e-6, 0.4e-3)
+
+
+def underdamped_step(time, start, final, zeta, omega):
+    """Second-order step response from start to final, with its known overshoot fraction."""
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    phase = math.acos(zeta)
+    shape = 1 - np.exp(-zeta * omega * time) * np.sin(damped * time + phase) / math.sqrt(1 - zeta ** 2)
+    return start + (final - start) * shape, math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2))
+
+
+def test_overshoot_of_underdamped_edges():
+    time = np.linspace(0, 50e-6, 50001)
+    rising, fraction = underdamped_step(time, 0.2, 0.6, 0.3, 2 * math.pi * 200e3)
+    falling, _ = underdamped_step(time, 0.6, 0.2, 0.3, 2 * math.pi * 200e3)
+    assert fraction == pytest.approx(0.372, rel=0.01)
+    assert measure.overshoot(time, rising, 0.0, 50e-6, True) == pytest.approx(0.4 * fraction, rel=0.01)
+    assert measure.overshoot(time, falling, 0.0, 50e-6, False) == pytest.approx(0.4 * fraction, rel=0.01)
+
+
+def test_overshoot_of_a_swapped_edge_is_the_whole_step():
+    time = np.linspace(0, 50e-6, 50001)
+    rising, fraction = underdamped_step(time, 0.2, 0.6, 0.3, 2 * math.pi * 200e3)
+    assert measure.overshoot(time, rising, 0.0, 50e-6, False) == pytest.approx(0.4, rel=0.01)
+
+
+def test_overshoot_of_a_monotonic_edge_is_zero_and_needs_points():
+    time = np.linspace(0, 40e-6, 4001)
+    falling = 0.6 - 0.4 * (1 - np.exp(-time / 1e-6))
+    assert measure.overshoot(time, falling, 0.0, 40e-6, False) == 0.0
+    with pytest.raises(MeasurementError):
+        measure.overshoot(time, falling, 39.999e-6, 40e-6, False)
+
+
+def test_largest_in_either_order():
+    assert measure.largest(0.05e-3, 47e-3) == 47e-3
+    assert measure.largest(47e-3, 0.05e-3) == 47e-3
+    with pytest.raises(MeasurementError):
+        measure.largest()
 
 
 # CALIBRATION STATE
@@ -231,3 +358,81 @@ def test_read_figures_once_refuses_a_repeated_name():
     with pytest.raises(MeasurementError, match="printed twice"):
         measure.read_figures(text, ["out_low"], once=True)
     assert measure.read_figures(text, ["out_low"]) == {"out_low": 0.25}
+
+
+# NOISE SHARES
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# Magic's names for the same devices, drain and source of the sinks swapped
+EXTRACTED = {
+    "xcore.xamp.xminp": "xcore.x7", "xcore.xamp.xminn": "xcore.x12",
+    "xcore.xamp.xmsinkx": "xcore.x3", "xcore.xamp.xmsinky": "xcore.x31",
+    "xcore.xamp.xmbiasd": "xcore.x40", "xcore.xamp.xmmirx": "xcore.x66",
+    "xcore.xamp.xmmiry": "xcore.x239", "xcore.xamp.xmcasx": "xcore.x281",
+    "xcore.xamp.xmcasy": "xcore.x282", "xcore.xamp.xmauxx": "xcore.x90",
+    "xcore.xamp.xmauxy": "xcore.x91", "xcore.xamp.xmauxsx": "xcore.x92",
+    "xcore.xamp.xmauxsy": "xcore.x93", "xcore.xamp.xmtail": "xcore.x46",
+    "xcore.xdac.xmsx0": "xcore.x11",
+    "xdut.xcore.xamp.": "xdut.xcore.xamp_",
+    "xdut.xcore.x xdut.xcore.xamp_vbn 0": "0 xdut.xcore.xamp_vbn xdut.xcore.x",
+}
+
+
+def noise_case(replace=None):
+    texts = [(CASES / name).read_text() for name in ("noise_print.txt", "noise_listing.txt")]
+    for old, new in (replace or {}).items():
+        texts = [text.replace(old, new) for text in texts]
+    return texts
+
+
+def shares_of(print_text, listing_text):
+    output_density, input_density, entries = measure.read_noise_print(print_text)
+    nets = measure.read_device_nets(listing_text)
+    return measure.noise_shares(output_density, input_density, entries, nets)
+
+
+def test_noise_shares_known_answer():
+    shares = shares_of(*noise_case())
+    expected = {"pair": 62.5, "sinks": 25.0, "mirror": 31.25, "cascodes": 6.25,
+                "auxiliary": 5.0, "divider": 31.25, "rest": 15.0}
+    assert {name: value * 1e9 for name, value in shares.items()} == pytest.approx(expected, rel=1e-6)
+
+
+def test_noise_shares_of_extracted_names():
+    assert shares_of(*noise_case(EXTRACTED)) == pytest.approx(shares_of(*noise_case()), rel=1e-9)
+
+
+def test_noise_share_by_nets():
+    assert measure.noise_share("n.x.nsg13_lv_nmos", ("x", "vbn", "0", "0")) == "sinks"
+    assert measure.noise_share("n.x.nsg13_lv_nmos", ("vbn", "vbn", "0", "0")) is None
+    assert measure.noise_share("n.x.nsg13_lv_pmos", ("common", "inn", "x", "vdda")) == "pair"
+    assert measure.noise_share("n.x.nsg13_lv_nmos", ("vcx", "x", "0", "0")) == "auxiliary"
+    assert measure.noise_share("n.x.nsg13_lv_nmos", ("mirror", "vcx", "x", "0")) == "cascodes"
+    assert measure.noise_share("n.xdut.xfeedback.xr3.nr1", ("n2", "0", "n3", "dt")) == "divider"
+
+
+def test_noise_shares_fail_on_an_empty_share():
+    with pytest.raises(MeasurementError, match="mirror"):
+        shares_of(*noise_case({"xdut.xcore.xamp.mirror": "xdut.xcore.xamp.elsewhere"}))
+    with pytest.raises(MeasurementError, match="pair"):
+        shares_of(*noise_case({"xdut.xcore.common": "xdut.xcore.tail"}))
+
+
+def test_noise_shares_fail_on_missing_or_garbled_input():
+    print_text, listing_text = noise_case()
+    with pytest.raises(MeasurementError):
+        shares_of(print_text.replace("inoise_spectrum", "inoise_other"), listing_text)
+    with pytest.raises(MeasurementError):
+        shares_of(print_text.replace("= 3.0000000000e-07", "= 3.0e-07x"), listing_text)
+    with pytest.raises(MeasurementError):
+        shares_of(print_text.replace("= 3.0000000000e-07", "= nan"), listing_text)
+    with pytest.raises(MeasurementError, match="no noise"):
+        shares_of(print_text.replace("xmsinky.nsg13_lv_nmos =", "xmsinky.nsg13_lv_nmos_total ="),
+                  listing_text)
+    with pytest.raises(MeasurementError, match="adds up"):
+        shares_of(print_text.replace("= 4.0000000000e-07", "= 2.0000000000e-07"), listing_text)
+    with pytest.raises(MeasurementError):
+        shares_of(print_text, "")
+    with pytest.raises(MeasurementError):
+        shares_of("", listing_text)
