@@ -1,7 +1,9 @@
 Drawn core
 ==========
 
-.. image:: core_layout.png
+.. figure:: core_layout.png
+
+   The drawn core, ``build/gds/core.gds`` from ``make layout``, pictured by ``make png``.
 
 The core (``cells/core.spice`` with ``cells/opamp.spice`` and ``cells/trim_dac.spice``)
 is drawn by ``layout/core.py``, one gdstk script that draws every device from the kit's
@@ -16,6 +18,37 @@ back to separate strips when the finger widths differ. The input pair takes half
 in each of its two rows. The folding sinks are drawn with ``SINK_FINGERS_PER_LINE`` fingers of
 each sink a line, and the VBN diode is split over the top and bottom lines. The ceiling
 resistor's segment count and length are one entry of the table each.
+
+Magic extracts every drawn finger as one instance, and the whole-circuit transient's CPU time
+grows with their number. Where the matching allows, a device is therefore drawn with fewer,
+wider fingers than its ``ng``, and LVS merges the parallel fingers back into the schematic's
+device:
+
+.. list-table:: Devices drawn with other fingers than the netlist's
+   :header-rows: 1
+
+   * - Device
+     - Netlist
+     - Drawn
+   * - Folding sinks ``xmsinkx``, ``xmsinky``
+     - 20 fingers of 0.7/30 um each
+     - 10 fingers of 1.4/30 um each
+   * - VBN diode ``xmbiasd``
+     - 8 fingers of 0.7/30 um
+     - 4 fingers of 1.4/30 um
+   * - DAC cascodes ``xmc5`` to ``xmc2``
+     - 32, 16, 8 and 4 fingers of 1/2 um
+     - 8, 4, 2 and 1 fingers of 4/2 um
+   * - DAC cascode ``xmc1``
+     - 2 fingers of 1/2 um
+     - 1 finger of 2/2 um
+
+The diode keeps the sinks' finger width, so the 20:8 ratio does not depend on the narrow-width
+shift of the model. The DAC cascodes keep the current density of the 1u/2u finger, and a few
+millivolts of narrow-width shift in their VGS moves only the VSD of the 8 um long units.
+The input pair stays at 10 um fingers because the models show a step in VSG between 20 and
+40 um of finger width, and the tail stays at the 4 um fingers of the VBP reference. The unit
+sources, M6, M6R, MR and MZ are units and stay so.
 
 Floor plan
 ----------
@@ -49,24 +82,25 @@ The ceiling resistor is a row of straight rppd segments (``xrf_1`` and up) at 1 
 joined in series by Metal1 alternately at the top and the bottom, under one pSD, SalBlock and
 EXTBlock. The script draws EXTBlock (111/0) over the heads and the body as the kit's PCell
 does, because Magic recognises an rppd body only under it. One end rises to Z and the other to
-CEIL, where the switch ``xmrfsw`` (gate on CALB) connects it to OUT1. The switch sits in the
+ZF, where the switch ``xmzs`` (gate on CALB) connects it to OUT1. The switch sits in the
 nMOS block beside the MR and MZ units. LVS merges the segments into one resistor and does not
 compare its body.
 
 Matching
 --------
 
-- The input pair is common-centroid in two rows (XYYX over YXXY by drain), with a dummy
-  finger at each row end.
-- The folding sinks are interdigitated in quads (XYYX and YXXY) around one XY line, with
-  the VBN diode lines at top and bottom and a dummy at every line end.
+- The input pair is common-centroid in two rows of twelve 10/5.5 um fingers (XYYXXY..
+  over YXXYYX.. by drain, six fingers of each device a row), with a dummy finger at each
+  row end.
+- The folding sinks are interdigitated in five lines, XYYX and YXXY alternately, with the
+  VBN diode lines (two fingers each) at top and bottom and a dummy at every line end.
 - M6 and M6R are drawn as pairs of minimum-length fingers that share a drain, each pair on an
   island of the same shape, in the order M M R M M R M M with a dummy island at each end. The
   same island shape gives every unit the same diffusion length and stress.
 - MZ, one unit, sits between the MR units, two on each side. Each of these units is one
   finger on its own island of the same shape, with a dummy island at each end of the group,
   at the end of the nMOS block that faces Cc.
-- The output mirror is drawn ABBA (two 1 um fingers for each 2 um device) with dummies.
+- The output mirror is drawn ABBA (two 2/12 um fingers for each 4 um device) with dummies.
 - The DAC units are drawn in a 6 by 6 plan (``UNIT_PLAN``) of islands of one shape, each
   with two 1u/8u fingers that share the middle diffusion, at a pitch of 18.06 um along the
   lines and 8.16 um between them. Every unit line gets the same number of Metal2 tracks, so
@@ -140,9 +174,10 @@ Results
 -------
 
 All figures come from ``signoff run signoff/core.toml -j 2`` on the extracted core
-(Magic, capacitance only), with one MZ unit and the 32-segment ceiling, fed from the bias
-block's schematic and loaded by the feedback network and 5 pF (bench
-``benches/openloop.sp``).
+(Magic, capacitance only), fed from the bias block's schematic and loaded by the feedback
+network and 5 pF (bench ``benches/openloop.sp``). The drawing holds the devices of the
+second pass: the 16/4 um tail, the 120/5.5 um pair, the 14/30 um sinks, one MZ unit, the
+2.4 pF Cc and the twelve-segment ceiling.
 
 .. list-table::
    :header-rows: 1
@@ -156,38 +191,42 @@ block's schematic and loaded by the feedback network and 5 pF (bench
    * - Own rule script (``make rules``)
      - 0 violations
    * - Area
-     - 44 935 um2 (299.1 by 150.2 um)
+     - 63 613 um2 (415.1 by 153.2 um)
+   * - MOS instances in Magic's netlist
+     - 277, of which 47 are shorted dummies (87 after ``make merged``)
    * - Wiring capacitance (pex)
-     - 1.93 pF in all
+     - 2.37 pF in all
    * - Layout fault ``tests/faults/tie_strip_kind.patch``
-     - caught by DRC
+     - caught by DRC (LU.b and Cnt.g1)
 
-The wiring on the nodes that set the poles is larger than the schematic's old estimates:
+The core is 42 % larger than the drawing of the first-pass devices (299.1 by 150.2 um). The sink
+block sets the width, because each of its lines holds six fingers of 30 um length with the
+dummies. The longer bars over the larger pair and sinks raise the wiring on X and Y:
 
 .. list-table:: Extracted wiring capacitance (``signoff extract signoff/core.toml core``)
    :header-rows: 1
 
    * - Net
      - Extracted
-     - Former estimate
+     - First-pass devices
    * - X
+     - 185 fF
      - 120 fF
-     - 45 fF
    * - Y
+     - 168 fF
      - 110 fF
-     - 45 fF
    * - OUT1
+     - 38 fF
      - 37 fF
-     - 15 fF
    * - OUT
+     - 94 fF
      - 75 fF
-     - 60 fF
    * - Z
+     - 66 fF
      - 44 fF
-     - 10 fF
-   * - CEIL
+   * - ZF
+     - 28 fF
      - 23 fF
-     - none
 
 .. list-table:: Open-loop DC gain of the extracted core (core_dc_gain, at least 70 dB)
    :header-rows: 1
@@ -197,22 +236,21 @@ The wiring on the nodes that set the poles is larger than the schematic's old es
      - 50 mV
      - 100 mV
    * - tt
-     - 85.9 dB
-     - 94.3 dB
-     - 96.8 dB
+     - 94.8 dB
+     - 103.0 dB
+     - 105.3 dB
    * - ss_cold
-     - 86.8 dB
-     - 93.4 dB
-     - 96.1 dB
+     - 95.6 dB
+     - 102.1 dB
+     - 104.7 dB
    * - ff_hot
-     - 75.7 dB
      - 84.6 dB
-     - 84.3 dB
+     - 92.0 dB
+     - 90.3 dB
 
 The same bench on the schematic
 (``signoff sim signoff/core.toml core_openloop --schematic --corner tt,ss_cold,ff_hot``)
-gave 0.2 to 0.4 dB less at every point (worst 75.5 dB at ff_hot and 10 mV). The ceiling
-switch costs about 4 dB at ff_hot: without ``xmrfsw`` the schematic gave 79.7 dB at 10 mV.
+gave 0.03 to 0.2 dB less at every point (worst 84.4 dB at ff_hot and 10 mV).
 
 The models configuration, ``signoff/luzsensetrim.toml``, lists the core as a cell with
 this layout, so every bench there that instantiates ``core`` simulates the extracted

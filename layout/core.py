@@ -15,29 +15,29 @@ ROOT = Path(__file__).resolve().parent.parent
 # check_netlists() compares this table with cells/*.spice before anything is drawn.
 DEVICES = {
     # opamp
-    "xmtail": ("p", 8.0, 4.0, 2),
-    "xmtailc": ("p", 8.0, 1.0, 2),
-    "xminn": ("p", 40.0, 4.0, 4),
-    "xminp": ("p", 40.0, 4.0, 4),
-    "xmbias": ("p", 2.0, 4.0, 1),
-    "xmbiasd": ("n", 2.8, 20.0, 4),
-    "xmsinkx": ("n", 7.7, 20.0, 11),
-    "xmsinky": ("n", 7.7, 20.0, 11),
-    "xmauxsx": ("p", 1.0, 4.0, 1),
-    "xmauxx": ("n", 1.0, 4.0, 1),
-    "xmauxsy": ("p", 1.0, 4.0, 1),
-    "xmauxy": ("n", 1.0, 4.0, 1),
+    "xmtail": ("p", 16.0, 4.0, 4),
+    "xmtailc": ("p", 16.0, 1.0, 4),
+    "xminn": ("p", 120.0, 5.5, 12),
+    "xminp": ("p", 120.0, 5.5, 12),
+    "xmbias": ("p", 4.0, 4.0, 1),
+    "xmbiasd": ("n", 5.6, 30.0, 8),
+    "xmsinkx": ("n", 14.0, 30.0, 20),
+    "xmsinky": ("n", 14.0, 30.0, 20),
+    "xmauxsx": ("p", 2.0, 8.0, 1),
+    "xmauxx": ("n", 1.0, 16.0, 1),
+    "xmauxsy": ("p", 2.0, 8.0, 1),
+    "xmauxy": ("n", 1.0, 16.0, 1),
     "xmcasx": ("n", 4.0, 2.0, 1),
     "xmcasy": ("n", 4.0, 2.0, 1),
-    "xmmirx": ("p", 2.0, 6.0, 1),
-    "xmmiry": ("p", 2.0, 6.0, 1),
+    "xmmirx": ("p", 4.0, 12.0, 1),
+    "xmmiry": ("p", 4.0, 12.0, 1),
     "xm6": ("n", 0.3, 0.13, 12),           # twelve single devices xm6_1 to xm6_12
     "xm6r": ("n", 0.3, 0.13, 4),           # replica of M6U, four single devices
     "xmr": ("n", 1.0, 1.0, 4),             # replica of MRU, four single devices
     "xm7": ("p", 32.0, 4.0, 8),
     "xmz": ("n", 1.0, 1.0, 1),             # single devices xmz_1 and up
-    "xmrfsw": ("n", 3.0, 0.13, 1),         # ceiling switch
-    "xrf": ("r", 0.5, 24.0, 32),           # ceiling, straight rppd segments xrf_1 and up in series
+    "xmzs": ("n", 3.0, 0.13, 1),           # ceiling switch
+    "xrf": ("r", 0.5, 24.0, 12),           # ceiling, straight rppd segments xrf_1 and up in series
     "xmcalp1": ("p", 0.3, 0.5, 1),
     "xmcaln1": ("n", 0.15, 0.13, 1),
     "xmcalp2": ("p", 0.3, 0.5, 1),
@@ -65,10 +65,15 @@ DEVICES = {
     "xmshy": ("p", 0.15, 0.13, 1),
     "xmu": ("p", 1.0, 8.0, 1),             # one 1u/8u finger per unit, 2^k per bit
 }
+# Where the matching allows, a device is drawn with fewer, wider fingers than its ng, because every
+# drawn finger is one instance in the extracted netlist. LVS merges the parallel fingers. The VBN
+# diode keeps the finger width of the sinks, so the 20:8 ratio holds.
+FINGERS = {"xmbiasd": 4, "xmsinkx": 10, "xmsinky": 10}
+CASCODE_FINGER = 4.0          # widest DAC cascode finger, at the density of the 1u/2u unit cascode
 CAPS = {
     "xccx": (12.0, 12.0),
     "xccy": (12.0, 12.0),
-    "xcc": (26.0, 26.0),
+    "xcc": (40.3, 40.3),
 }
 PORTS = ["VDDA", "VSS", "INP", "INN", "OUT", "VBP", "VBPC", "VBD", "VBDC", "VGZ", "VZR", "GZSTACK", "CAL",
          "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
@@ -765,7 +770,7 @@ def build_ceiling(cv, x0, y0, first, last):
 
 def width_of(name):
     kind, width, length, count = DEVICES[name]
-    return width if name in REPEATED else width / count
+    return width if name in REPEATED else width / count_of(name)
 
 
 def length_of(name):
@@ -773,7 +778,7 @@ def length_of(name):
 
 
 def count_of(name):
-    return DEVICES[name][3]
+    return FINGERS.get(name, DEVICES[name][3])
 
 
 def dummy(width, length, supply):
@@ -950,7 +955,7 @@ def nmos_lines():
          device("xmcaln2", "VSS", "CALB", "CALD"),
          device("xmclamp2", "VZR", "CALD", "CLAMP"),
          device("xmclamp1", "CLAMP", "CALD", "Z"),
-         device("xmrfsw", "CEIL", "CALB", "OUT1")] + nulling,
+         device("xmzs", "ZF", "CALB", "OUT1")] + nulling,
         inverters,
     ]
 
@@ -1004,10 +1009,12 @@ def dac_array_lines():
         line.append(dummy(w_unit, l_unit, "VDDA"))
         lines.append(line)
 
-    def cascode(bit, count):
+    def cascode(bit, units):
+        count = max(1, int(units * w_casc / CASCODE_FINGER))
+        width = units * w_casc / count
         diffusions = [f"STEER{bit}", f"UNIT{bit}"] * (count // 2) + [f"STEER{bit}"] if count > 1 \
             else [f"STEER{bit}", f"UNIT{bit}"]
-        return Seg(w_casc, l_casc, diffusions, ["VBDC"] * count)
+        return Seg(width, l_casc, diffusions, ["VBDC"] * count)
 
     lines.append([cascode(5, 32)])
     lines.append([cascode(4, 16), cascode(3, 8), cascode(2, 4), cascode(1, 2), cascode(0, 1),
@@ -1059,7 +1066,7 @@ def clear_of(risers, forbidden):
 
 def draw_core():
     cv = Canvas("core")
-    shared = {"X", "Y", "VBN", "VCX", "VCY", "MIRROR", "OUT1", "Z", "CEIL", "CALB", "CALD", "DCALB", "DCALD",
+    shared = {"X", "Y", "VBN", "VCX", "VCY", "MIRROR", "OUT1", "Z", "ZF", "CALB", "CALD", "DCALB", "DCALD",
               "STEERH"}
     shared |= {f"{name}{bit}" for name in ("TRIMB", "TRIMD", "STEER") for bit in BITS}
     outside = set(PORTS) | shared
@@ -1067,7 +1074,7 @@ def draw_core():
     nets = set()
     for lines in (dac_array_lines(), dac_switch_lines(), stage_one_lines(), sink_lines(), nmos_lines(), pmos_lines()):
         nets |= {net for line in lines for seg in line for net in seg.diffusions + seg.gates if net in outside}
-    nets |= {net for cap in caps for net in cap[:2]} | {"VDDA", "VSS", "Z", "CEIL"}
+    nets |= {net for cap in caps for net in cap[:2]} | {"VDDA", "VSS", "Z", "ZF"}
     order = PORTS + sorted(nets - set(PORTS))
     height = 2 * CHANNEL_GAP + (len(order) - 1) * TRACK
 
@@ -1101,9 +1108,9 @@ def draw_core():
     caps_block = mirrored(build_caps, cv, x, 0.0, caps)
     blocks.append(caps_block)
     x = caps_block.box[2] + BLOCK_GAP
-    while not clear_of(build_ceiling(scratch, x, 0.0, "Z", "CEIL").risers, above):
+    while not clear_of(build_ceiling(scratch, x, 0.0, "Z", "ZF").risers, above):
         x += 0.1
-    blocks.append(mirrored(build_ceiling, cv, x, 0.0, "Z", "CEIL"))
+    blocks.append(mirrored(build_ceiling, cv, x, 0.0, "Z", "ZF"))
 
     # CHANNEL
     taps = {}
