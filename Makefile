@@ -8,7 +8,7 @@ OPEN_LOOP := build/bench/sense_open.spice
 LOCAL_LOOP := build/bench/sense_local.spice
 TRIM_TRANSFER := build/bench/sense_trim.spice
 
-.PHONY: all build layout merged png rules check test signoff gmid crossings mismatch curves flow yield clean
+.PHONY: all build layout merged png rules check test signoff gmid crossings mismatch curves fixed_sweep compare flow yield clean
 
 all: build merged
 	$(SIGNOFF) sim $(CONFIG) full --corner tt --samples 0
@@ -100,21 +100,49 @@ mismatch: build layout merged
 		status=$$?; cat build/mismatch.log; exit $$status
 
 # DATASHEET CURVES
-# Outside CI. The loop comparison of the tracking MZ with a fixed resistor runs on the schematic,
-# because the fixed-resistor copy is written from it. The offset histograms read the runs of
-# make mismatch, and the drift reads those of make yield.
-FIXED_RZ := build/bench/sense_fixed_rz.spice
-
-$(FIXED_RZ): cells/opamp.spice cells/core.spice cells/sense_top.spice tools/fixed_nulling_netlist.py tools/open_loop_netlist.py tools/subcircuits.py
-	$(PYTHON) tools/fixed_nulling_netlist.py cells $@
-
-curves: build layout merged $(FIXED_RZ) $(DEPS)
+# Outside CI. The offset histograms read the runs of make mismatch, the drift reads those of
+# make yield, and the phase-margin curve those of make compare.
+curves: build layout merged $(DEPS)
 	$(SIGNOFF) sim curves/curves.toml openloop_curve step trim_curve --corner tt,ss_cold,ff_hot --samples 0 \
 		-j $(JOBS) --out build/curves > build/curves.log 2>&1 || { cat build/curves.log; exit 1; }
-	$(SIGNOFF) sim curves/curves.toml loop loop_fixed_rz --schematic --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.01,0.05,0.1 \
-		-j $(JOBS) --out build/curves_schematic > build/curves_schematic.log 2>&1 || { cat build/curves_schematic.log; exit 1; }
-	cat build/curves.log build/curves_schematic.log
+	cat build/curves.log
 	$(PYTHON) tools/curves.py build doc
+
+# NULLING RESISTOR COMPARISON
+# Outside CI (doc/nulling_comparison.rst). The tracking MZ against MZ, ceiling and switch replaced
+# by a fixed chain of FIXED_SEGMENTS rppd segments, both on the schematic, because the fixed copy
+# is written from it. make fixed_sweep runs each count of FIXED_SWEEP without mismatch and picks
+# the best. make compare runs both designs, writes build/compare/table.rst and redraws
+# doc/phase_margin.png.
+FIXED_RZ := build/bench/sense_fixed_rz.spice
+# The pick of make fixed_sweep, 463 kOhm at tt
+FIXED_SEGMENTS ?= 36
+FIXED_SWEEP ?= 16 24 32 34 36 38 40 48 56 64 68 72 80
+COMPARE := curves/compare.toml
+COMPARE_INPUTS := vin=0.01,0.02,0.05,0.1
+COMPARE_JOBS := 3
+
+fixed_sweep: build $(DEPS)
+	rm -rf build/compare/sweep_* && mkdir -p build/compare
+	for segments in $(FIXED_SWEEP); do \
+		$(PYTHON) tools/fixed_nulling_netlist.py cells $(FIXED_RZ) --segments $$segments || exit 1; \
+		$(SIGNOFF) sim $(COMPARE) loop_fixed_rz --schematic --corner tt,ss_cold,ff_hot,$(CROSSINGS) \
+			--samples 0 --at $(COMPARE_INPUTS) -j $(COMPARE_JOBS) --out build/compare/sweep_$$segments \
+			> build/compare/sweep_$$segments.log 2>&1 || { cat build/compare/sweep_$$segments.log; exit 1; }; \
+	done
+	$(PYTHON) tools/nulling_compare.py sweep build/compare build/compare/sweep.rst
+
+compare: build $(DEPS)
+	mkdir -p build/compare
+	$(PYTHON) tools/fixed_nulling_netlist.py cells $(FIXED_RZ) --segments $(FIXED_SEGMENTS)
+	$(SIGNOFF) sim $(COMPARE) loop loop_fixed_rz --schematic --corner tt,ss_cold,ff_hot --samples 20 \
+		--at $(COMPARE_INPUTS) --at ibias=200n,250n,300n -j $(COMPARE_JOBS) --out build/compare/mismatch \
+		> build/compare/mismatch.log 2>&1 || { cat build/compare/mismatch.log; exit 1; }
+	$(SIGNOFF) sim $(COMPARE) loop loop_fixed_rz --schematic --corner $(CROSSINGS) --samples 0 \
+		--at $(COMPARE_INPUTS) -j $(COMPARE_JOBS) --out build/compare/crossings \
+		> build/compare/crossings.log 2>&1 || { cat build/compare/crossings.log; exit 1; }
+	$(PYTHON) tools/nulling_compare.py compare build/compare build/compare/table.rst
+	$(PYTHON) tools/curves.py build doc margin
 
 # cal_sar through the stock OpenROAD flow, routed and timed at the slow and fast corners
 flow:

@@ -6,11 +6,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from luzsensetrim.measure import (  # noqa: E402
-    nulling_ratio, plateau, read_table, tian_loop_gain, unity_crossings)
+    closed_loop_error, nulling_ratio, plateau, read_figures, read_table, tian_loop_gain, unity_crossings)
 
 
 def main():
-    data = read_table(Path(os.environ["SIGNOFF_DIR"]) / "loop_ac.txt", 28)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    point = read_figures((folder / "run.log").read_text(), ["vout_dc", "vsnsp_dc"])
+    error = closed_loop_error(point["vout_dc"], point["vsnsp_dc"])
+    print(f"op_error_mv = {1e3 * error:.2f}")
+
+    data = read_table(folder / "loop_ac.txt", 28)
     frequency = data[:, 0]
     vx_voltage = data[:, 1] + 1j * data[:, 3]
     ix_voltage = data[:, 5] + 1j * data[:, 7]

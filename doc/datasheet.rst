@@ -210,7 +210,8 @@ Curves
 
 All curves come from ``make curves``, which runs the decks of ``curves/curves.toml`` with
 ``signoff sim`` and draws the figures with ``tools/curves.py``, except the offset histograms,
-which come from ``make mismatch`` (``doc/mismatch.rst``), and the drift, which comes from the
+which come from ``make mismatch`` (``doc/mismatch.rst``), the phase margin, which comes from
+``make compare`` (``doc/nulling_comparison.rst``), and the drift, which comes from the
 model.
 
 .. image:: openloop.png
@@ -237,20 +238,22 @@ ff_hot.
 
 .. image:: phase_margin.png
 
-Phase margin of the gain-8 loop at 10, 50 and 100 mV input at each corner, with the
-tracking MZ and with MZ replaced by a fixed rppd resistor of 294 kOhm, the typical R_Z at
-tt and 50 mV (``loop`` and ``loop_fixed_rz``, both on the schematic, because the
-fixed-resistor copy is written from it by ``tools/fixed_nulling_netlist.py``).
+Worst phase margin of the gain-8 loop over 20 mismatch samples and IBIAS of 200, 250 and
+300 nA, at each corner and input, with the tracking MZ and with MZ, ceiling and switch
+replaced by the best single fixed rppd, 36 segments or 463 kOhm at tt. Both are on the
+schematic, because the fixed copy is written from it by ``tools/fixed_nulling_netlist.py``,
+and come from ``make compare`` (``doc/nulling_comparison.rst``, which also gives the eight
+crossings and how the fixed value was chosen).
 
-The tracking MZ holds at least 75.6 deg (ff_hot, 100 mV) and the fixed resistor at least
-81.4 deg (ff_hot, 100 mV). At 10 mV the tracking MZ gives 98.0 to 124.1 deg against 86.0 to
-94.1 deg. The replica lowers R_Z as the second-stage current rises with the input, so at
-100 mV its R_Z gm2 is 3.1 to 6.9 against 7.5 to 14.8 for the fixed resistor, and the
-margin is lower there. At these three corners the rppd resistance and gm2 both rise
-toward ss_cold (328 kOhm, gm2 45.0 to 56.7 uS) and fall toward ff_hot (277 kOhm, 27.1 to
-37.8 uS), so the runs hold no case where the two move apart, which is the case that the
-tracking guards against. The tracking MZ takes two
-1u/1u devices where the fixed resistor takes about 1,100 squares of rppd.
+The fixed resistor has the higher margin and k everywhere. The tracking MZ holds at least
+73.2 degrees (ff_hot, 100 mV, 200 nA) against 81.6, and k of at least 1.93 against 7.27.
+The replica lowers R_Z as the second-stage current rises with the input, so its zero
+moves toward the output pole at 100 mV. The tracking MZ keeps the loop-gain plateau at
+0.47 or less in every run, where the fixed resistor reaches 0.59 at ss_cold and 300 nA,
+beyond the 0.5 of the loop_plateau row. A fixed resistor's plateau follows gm1 and the
+bias current, and 68 segments, the count with the largest margin at 250 nA, gave 55
+degrees at ss_cold and 300 nA with its plateau past one. The fixed value must be chosen
+again whenever the first stage changes.
 
 .. image:: drift.png
 

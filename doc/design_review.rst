@@ -24,9 +24,9 @@ circuit. No limit was eased. Project rows named here are in
      - The replica diode M6R is one M6 unit at M6's lowest current density (100 nA of
        12 units), MZ is built of MR units, so k = R_Z gm2 only rises with I6.
      - ``loop`` bench at vin 10, 50 and 100 mV at every corner prints ``k`` beside
-       ``pm_deg`` (project row ``nulling_ratio``, at least 1.5). ``make curves``
-       compares the phase margin with a fixed 294 kOhm rppd resistor in MZ's place
-       (``doc/datasheet.rst``).
+       ``pm_deg`` (project row ``nulling_ratio``, at least 1.5). ``make compare``
+       compares the phase margin and k with the best single fixed rppd resistor in
+       MZ's place (``doc/nulling_comparison.rst``).
    * - R2
      - A load near moderate inversion leaves the input devices 1.5 to 1.9 U_T of VSD
        at 0 V common mode, so the offset nulled at 0 V differs from the 20/80 mV

@@ -321,3 +321,14 @@ same with CAL high and low.
 The model was first given the nominal input, but the divider current lifts SNSN by about
 5 uV through its 10 Ohm source. The model now takes the measured SNSP - SNSN, and the
 agreement at tt went from 38 to 7 uV.
+
+Loop bench operating point
+--------------------------
+
+In the loop bench with mismatch, 7 of about 2,100 runs at ss_cold (most of them sample 14)
+failed gmin and source stepping, and ngspice's transient operating point, 10 us long by
+default, ended with OUT 0.15 to 0.41 V away from 8 times SNSP and no DC solution. Four of
+them still printed a phase margin and k, and three stopped in the post script because the
+loop gain read below one. Both loop decks now run the transient operating point for 1 ms
+(``optran 1 1 1 1u 1m 0``), which settles every such run, and ``benches/post_loop.py``
+fails a run whose OUT is more than 60 mV off 8 SNSP.

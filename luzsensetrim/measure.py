@@ -194,6 +194,24 @@ def plateau(frequency, loop_gain):
     return level
 
 
+# A loop bench whose operating point failed can end on a transient state that is no DC solution,
+# with OUT well away from the gain-8 level, and its AC figures then describe nothing. The band is
+# about 15 sigma of the raw offset times 8.
+LOOP_GAIN = 8.0
+LOOP_BAND = 0.06
+
+
+def closed_loop_error(vout, vsnsp):
+    """OUT less 8 SNSP at the operating point, in volts, with SNSN at ground."""
+    if not (math.isfinite(vout) and math.isfinite(vsnsp)):
+        raise MeasurementError(f"operating point not finite: OUT {vout}, SNSP {vsnsp}")
+    error = vout - LOOP_GAIN * vsnsp
+    if abs(error) > LOOP_BAND:
+        raise MeasurementError(f"OUT is {1e3 * error:.1f} mV off 8 SNSP at the operating point, "
+                               f"beyond {1e3 * LOOP_BAND:.0f} mV")
+    return error
+
+
 def nulling_ratio(frequency, v_out1, v_z, v_out, i_ccref, branch_frequency):
     """R_Z gm2 of the second stage from the loop bench's current run.
 

@@ -357,3 +357,16 @@ def test_read_figures_once_refuses_a_repeated_name():
     with pytest.raises(MeasurementError, match="printed twice"):
         measure.read_figures(text, ["out_low"], once=True)
     assert measure.read_figures(text, ["out_low"]) == {"out_low": 0.25}
+
+
+def test_closed_loop_error_known_and_both_signs():
+    assert measure.closed_loop_error(0.4, 0.05) == pytest.approx(0.0)
+    assert measure.closed_loop_error(0.44, 0.05) == pytest.approx(0.04)
+    assert measure.closed_loop_error(0.36, 0.05) == pytest.approx(-0.04)
+    assert measure.closed_loop_error(0.8, 0.1) == pytest.approx(0.0)
+
+
+def test_closed_loop_error_off_the_loop_or_not_finite_fails():
+    for vout, vsnsp in ((0.561, 0.05), (0.24, 0.05), (0.4, 0.1), (0.4, 0.025), (math.nan, 0.05), (0.4, math.inf)):
+        with pytest.raises(MeasurementError):
+            measure.closed_loop_error(vout, vsnsp)

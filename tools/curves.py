@@ -11,12 +11,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+import nulling_compare  # noqa: E402
 from luzsensetrim.measure import MeasurementError, read_figures  # noqa: E402
 from model import calibration_yield, equations  # noqa: E402
 from model.parameters import ParameterError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-INPUTS = ("0.01", "0.05", "0.1")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 
@@ -95,17 +95,31 @@ def trim(runs, out):
     save(fig, out / "trim_transfer.png")
 
 
-# PHASE MARGIN, TRACKING MZ AGAINST A FIXED RESISTOR
+# PHASE MARGIN, TRACKING MZ AGAINST THE BEST FIXED RESISTOR
 def margin(runs, out):
     fig, axis = plt.subplots(figsize=(6, 3.2))
-    inputs = [1e3 * float(vin) for vin in INPUTS]
+    try:
+        benches = {bench: nulling_compare.read_bench(runs / "compare/mismatch/spec" / bench, samples=True)
+                   for bench, _ in nulling_compare.DESIGNS}
+    except nulling_compare.CompareError as error:
+        raise CurveError(str(error)) from error
+    typical = [run["rz_kohm"] for run in benches["loop_fixed_rz"] if run["corner"] == "tt"]
+    if not typical:
+        raise CurveError("no fixed-resistor runs at tt")
+    names = {"loop": "tracking MZ", "loop_fixed_rz": f"fixed {np.median(typical):.0f} kOhm"}
     for corner in CORNERS:
-        for bench, style, name in (("loop", "-o", "tracking MZ"), ("loop_fixed_rz", "--s", "fixed 294 kOhm")):
-            margins = [figure(runs / "curves_schematic/spec" / bench / f"{corner}_vin_{vin}" / "post.log", "pm_deg")
-                       for vin in INPUTS]
-            axis.plot(inputs, margins, style, color=COLOURS[corner], label=f"{corner}, {name}")
+        for bench, style in (("loop", "-o"), ("loop_fixed_rz", "--s")):
+            inputs = sorted({run["vin"] for run in benches[bench] if run["corner"] == corner})
+            if len(inputs) < 2:
+                raise CurveError(f"{bench} ran {len(inputs)} inputs at {corner}")
+            margins = [min(run["pm_deg"] for run in benches[bench] if run["corner"] == corner and run["vin"] == vin)
+                       for vin in inputs]
+            axis.plot([1e3 * vin for vin in inputs], margins, style, color=COLOURS[corner],
+                      label=f"{corner}, {names[bench]}")
     axis.axhline(60, color="grey", linewidth=0.5)
-    label(axis, "shunt input (mV)", "phase margin (deg)", "Gain-8 loop with 5 pF, schematic")
+    label(axis, "shunt input (mV)", "worst phase margin (deg)",
+          "Gain-8 loop, 5 pF, 20 samples, IBIAS 200 to 300 nA, schematic")
+    axis.title.set_fontsize(9)
     axis.legend(fontsize=7, ncol=2)
     save(fig, out / "phase_margin.png")
 
@@ -155,13 +169,19 @@ def drift(runs, out):
     save(fig, out / "drift.png")
 
 
-def main(runs, out):
-    for draw in (openloop, step, trim, margin, mismatch, drift):
-        draw(runs, out)
+CURVES = {"openloop": openloop, "step": step, "trim": trim, "margin": margin, "mismatch": mismatch, "drift": drift}
+
+
+def main(runs, out, names):
+    unknown = [name for name in names if name not in CURVES]
+    if unknown:
+        raise CurveError(f"no curve named {', '.join(unknown)}; the curves are {', '.join(CURVES)}")
+    for name in names or CURVES:
+        CURVES[name](runs, out)
 
 
 if __name__ == "__main__":
     try:
-        main(Path(sys.argv[1]), Path(sys.argv[2]))
+        main(Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3:])
     except CurveError as error:
         raise SystemExit(f"curves: {error}")

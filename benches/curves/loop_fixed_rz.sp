@@ -1,13 +1,14 @@
-luzsensetrim gain-8 loop with MZ replaced by a fixed resistor of its typical value, Tian's double injection at OUT
+luzsensetrim gain-8 loop with MZ, its ceiling and switch replaced by a fixed rppd chain, Tian's double injection at OUT
 
 .param vin=0.05
+.param ibias=250n
 
 .include cells/trim_dac.spice
 .include build/bench/sense_fixed_rz.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-ibias 0 ibias 250n
+ibias 0 ibias {ibias}
 rbias ibias 0 100meg
 cbias ibias 0 2p
 vshunt snsp_src 0 {vin}
@@ -27,8 +28,12 @@ iinject 0 out dc 0 ac 0
 
 .option method=gear reltol=1e-4
 .control
+* The default transient operating point stops after 10 us, too soon at nA bias and -40 C, and a
+* sample whose gmin and source stepping had failed kept OUT 0.15 V off. 1 ms lets it settle.
+optran 1 1 1 1u 1m 0
 op
 echo "vout_dc = $&v(out)"
+echo "vsnsp_dc = $&v(snsp)"
 ac dec 40 10 100meg
 let vx_voltage = v(out)
 let ix_voltage = i(vinject)

@@ -159,7 +159,9 @@ Longer records run outside CI, and their results are in `doc/`:
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`doc/crossings.rst`) |
 | `make mismatch` | the whole circuit with 100 mismatch samples a corner (`doc/mismatch.rst`) |
 | `make yield` | the model bench with 30 mismatch samples a corner, then the model's calibration yield over 10,000 parts a corner (`doc/yield.rst`) |
-| `make curves` | the datasheet's curves (`doc/*.png`), after `make mismatch` and `make yield` |
+| `make curves` | the datasheet's curves (`doc/*.png`), after `make mismatch`, `make yield` and `make compare` |
+| `make fixed_sweep` | the loop bench with MZ replaced by fixed rppd chains of several lengths, to pick the best (`doc/nulling_comparison.rst`) |
+| `make compare` | the tracking MZ against that fixed resistor with mismatch, IBIAS of 200 to 300 nA and at the crossings, and the phase-margin curve (`doc/nulling_comparison.rst`) |
 | `make flow` | the calibration logic through the OpenROAD flow alone (`doc/flow.rst`) |
 | `make gmid` | the gm/ID tables for sizing |
 
@@ -173,11 +175,11 @@ Longer records run outside CI, and their results are in `doc/`:
 | `luzsensetrim/` | the measurements that the benches' post scripts use |
 | `sizing/` | the gm/ID sweep deck and its plot |
 | `layout/` | `core.py`, the gdstk script that draws the core |
-| `tools/` | `open_loop_netlist.py`, which writes the loop benches' copy of `sense_top` with its loop broken, `trim_transfer_netlist.py`, which writes the trim-transfer bench's copy with the gate of the INP device cut from INP, `local_loop_netlist.py`, which writes the copies with one regulated cascode's loop broken, `fixed_nulling_netlist.py`, which writes the copy with MZ replaced by a fixed resistor, `subcircuits.py`, which the generators share, `supply_ramp.py`, which writes `benches/supply_ramp.spice`, `layout_rules.py`, which measures LU.b and the wide-metal spacings on a GDS, `layout_png.py`, which draws the layout's picture, `logic_bench.py`, which runs the logic testbench and reset test, `curves.py`, which draws the datasheet's curves, and `results_table.py`, which writes the results table |
+| `tools/` | `open_loop_netlist.py`, which writes the loop benches' copy of `sense_top` with its loop broken, `trim_transfer_netlist.py`, which writes the trim-transfer bench's copy with the gate of the INP device cut from INP, `local_loop_netlist.py`, which writes the copies with one regulated cascode's loop broken, `fixed_nulling_netlist.py`, which writes the copy with MZ, its ceiling and switch replaced by a chain of a given number of rppd segments, `nulling_compare.py`, which tabulates the worst loop figures of both, `subcircuits.py`, which the generators share, `supply_ramp.py`, which writes `benches/supply_ramp.spice`, `layout_rules.py`, which measures LU.b and the wide-metal spacings on a GDS, `layout_png.py`, which draws the layout's picture, `logic_bench.py`, which runs the logic testbench and reset test, `curves.py`, which draws the datasheet's curves, and `results_table.py`, which writes the results table |
 | `model/` | the Python model of offset, trim, gain and noise, its command bench and the calibration-yield sweep (`doc/model.rst`) |
 | `tb/` | the self-checking testbench of `cal_sar` and its Icarus reset test |
 | `flow/` | the OpenROAD flow script, its configuration, constraints and per-corner timing |
-| `curves/` | the configuration of the datasheet's curve runs (`make curves`) |
+| `curves/` | the configurations of the datasheet's curve runs (`make curves`) and of the nulling-resistor comparison (`make compare`) |
 | `tests/` | unit tests, with their own decks in `tests/cases/` and the planted faults in `tests/faults/` |
 | `crossings/` | the configuration of the crossing runs (`make crossings`), which includes the project's own |
 | `doc/` | the datasheet, design review, design failures, model, layout and flow notes, and recorded runs (crossings, mismatch, yield) |
