@@ -382,3 +382,14 @@ single strip with no riser get no track.
 
 The narrower DAC array moved the top row's risers over the crowded nMOS block, where they
 found no room. A lower block now slides right until its risers fit.
+
+Loop bench operating point
+--------------------------
+
+In the loop bench with mismatch, 7 of about 2,100 runs at ss_cold (most of them sample 14)
+failed gmin and source stepping, and ngspice's transient operating point, 10 us long by
+default, ended with OUT 0.15 to 0.41 V away from 8 times SNSP and no DC solution. Four of
+them still printed a phase margin and k, and three stopped in the post script because the
+loop gain read below one. Both loop decks now run the transient operating point for 1 ms
+(``optran 1 1 1 1u 1m 0``), which settles every such run, and ``benches/post_loop.py``
+fails a run whose OUT is more than 60 mV off 8 SNSP.
