@@ -48,12 +48,11 @@ xccx VCX VSS cap_cmim w=12u l=12u                         $ 0.22 pF, local loop 
 xccy VCY VSS cap_cmim w=12u l=12u                         $ twin of xccx
 
 * OUTPUT MIRROR
-* It carries only the cascode current of about 100 nA. A long channel holds its gm near 0.13 gm1,
-* which scales its share of the noise and of the offset. The 48 um2 gates cost about 10 degrees of
-* loop phase margin at ff_hot and 100 mV against a 2u/6u mirror, and larger ones would bring the
-* mirror pole to the crossover.
-xmmirx MIRROR MIRROR VDDA VDDA sg13_lv_pmos w=4u l=12u    $ 300 nA/sq, moderate inversion
-xmmiry OUT1 MIRROR VDDA VDDA sg13_lv_pmos w=4u l=12u      $ twin of xmmirx, VSD of 0.5 V or more
+* It carries only the cascode current of about 100 nA, and its gm scales its share of the noise
+* (42 of 115 nV/rtHz at ff_hot) and of the offset. Longer or larger gates cut that share but cost
+* loop phase margin through the mirror pole, and a 12u channel slowed the calibration decisions.
+xmmirx MIRROR MIRROR VDDA VDDA sg13_lv_pmos w=4u l=6u     $ 24 um2, moderate inversion
+xmmiry OUT1 MIRROR VDDA VDDA sg13_lv_pmos w=4u l=6u       $ twin of xmmirx, VSD of 0.53 V or more (ss_cold, 10 mV)
 
 * SECOND STAGE
 * M6U is a minimum-length unit in weak inversion, 45 to 70 nA/sq at 1.25 to 2 uA. The reverse

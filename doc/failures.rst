@@ -393,3 +393,17 @@ them still printed a phase margin and k, and three stopped in the post script be
 loop gain read below one. Both loop decks now run the transient operating point for 1 ms
 (``optran 1 1 1 1u 1m 0``), which settles every such run, and ``benches/post_loop.py``
 fails a run whose OUT is more than 60 mV off 8 SNSP.
+
+Mirror length and the calibration decisions
+-------------------------------------------
+
+With the 4u/12u output mirror of the noise pass, the trim-transfer bench's unsure zone grew
+from 0.012 to 0.105 LSB at tt and 0.129 LSB at ss_cold (row trim_unsure_zone, at most
+0.1). The calibrated edge of code 33 lay 13.7 uV above its static null at ss_cold, so a
+trial just past the null did not cross the detector threshold within its decision. The
+zone was worst after decisions that left OUT high. Trials of the same bench with the
+ceiling removed (the run lost the step), a 1 pF Cc and 1u/4u auxiliary amplifiers were
+stopped once a 2u/6u mirror gave 0.012 LSB at tt and ss_cold. A 4u/6u mirror gives 0.012
+LSB at both as well and keeps more of the noise margin (114.7 against 116.8 nV/rtHz at
+ff_hot on the schematic), so the mirror is now 4u/6u. The cause inside the mirror was not
+isolated further.

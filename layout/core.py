@@ -29,8 +29,8 @@ DEVICES = {
     "xmauxy": ("n", 1.0, 16.0, 1),
     "xmcasx": ("n", 4.0, 2.0, 1),
     "xmcasy": ("n", 4.0, 2.0, 1),
-    "xmmirx": ("p", 4.0, 12.0, 1),
-    "xmmiry": ("p", 4.0, 12.0, 1),
+    "xmmirx": ("p", 4.0, 6.0, 1),
+    "xmmiry": ("p", 4.0, 6.0, 1),
     "xm6": ("n", 0.3, 0.13, 12),           # twelve single devices xm6_1 to xm6_12
     "xm6r": ("n", 0.3, 0.13, 4),           # replica of M6U, four single devices
     "xmr": ("n", 1.0, 1.0, 4),             # replica of MRU, four single devices
