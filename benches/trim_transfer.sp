@@ -71,8 +71,8 @@ bcal cal 0 v = v(force) > 0.5 ? v(vddd) : v(logic_cal)
 bdet_en det_en 0 v = v(force) > 0.5 ? v(vddd) : v(logic_det_en)
 
 * reltol 1e-3 lost the step in the third calibration at ss_cold with the 1 uA first stage, as in the
-* full bench.
-.option method=gear reltol=1e-4
+* full bench. The static sweeps near a trip at ff_hot need more Newton iterations than the default.
+.option method=gear reltol=1e-4 itl1=500 itl2=500
 .control
 set num_threads=1
 save v(out) v(snsn) v(snsp) v(inp) v(inp_gate) v(det) v(done) v(vddd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
