@@ -75,9 +75,10 @@ xm6_12 OUT OUT1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xm7 OUT VBP VDDA VDDA sg13_lv_pmos w=32u l=4u ng=8        $ 2 uA, 4u fingers as in the VBP reference
 
 * COMPENSATION
-* One MRU gives R_Z gm2 = k of 2.7 or more at ff_hot and 100 mV input, where k is least. At the
-* low end of the input OUT1 rises above the replica level and MZ alone runs away, so the ceiling
-* below caps R_Z and with it the loop gain above the nulling zero, gm1 (R_Z - 1/gm2) / 8.
+* One MRU with the ceiling gives R_Z gm2 = k of 1.95 or more at ff_hot and 100 mV input, where k
+* is least (20 samples, extracted core). At the low end of the input OUT1 rises above the replica
+* level and MZ alone runs away, so the ceiling below caps R_Z and with it the loop gain above the
+* nulling zero, gm1 (R_Z - 1/gm2) / 8.
 xcc Z OUT cap_cmim w=40.3u l=40.3u                        $ 2.4 pF, the crossover near 100 kHz at ff_hot; bottom plate on the driven node
 
 * NULLING RESISTOR
@@ -85,7 +86,7 @@ xmz_1 Z VGZ OUT1 VSS sg13_lv_nmos w=1u l=1u               $ one MRU, tracks the 
 
 * CEILING
 * The segment count sets RF. With the switch, RF must stay below 4/gm1 + 1/gm2 at ss_cold with
-* wcs resistors, 459 kOhm today: 30 segments give 403 kOhm there and the switch 57 kOhm.
+* wcs resistors, 236 kOhm: twelve segments give 161 kOhm there and the switch 57 kOhm.
 xrf_1 Z RF1 VSS rppd w=0.5u l=24u          $ 48 squares, 12.3 kOhm at tt
 xrf_2 RF1 RF2 VSS rppd w=0.5u l=24u
 xrf_3 RF2 RF3 VSS rppd w=0.5u l=24u

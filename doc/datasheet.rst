@@ -4,7 +4,7 @@ luzsensetrim datasheet
 luzsensetrim is a micropower low-side current-sense amplifier IP on IHP SG13G2, built of
 sg13_lv devices. It amplifies the 10 to 100 mV across a shunt by 8 into a 5 pF ADC
 sampling load, and trims its own input offset at power-up with a 6-bit current DAC under
-successive-approximation control. It draws under 5 uW at 1.2 V.
+successive-approximation control. It draws under 6 uW at 1.2 V.
 
 ::
 
@@ -18,9 +18,12 @@ successive-approximation control. It draws under 5 uW at 1.2 V.
                                     +---------------------------------------------+
 
 A two-stage Miller op-amp with a pMOS input pair is closed in a non-inverting gain of 8 by
-eight rppd units. The compensation is a cap_cmim in series with a triode nMOS, MZ, whose
-gate comes from a replica of the second stage, so R_Z tracks 1/gm2 and the nulling zero
-stays in the left half-plane at every corner and input. During calibration S2 and S4 put
+eight rppd units. The compensation is a 2.4 pF cap_cmim in series with a triode nMOS, MZ,
+whose gate comes from a replica of the second stage, so R_Z tracks 1/gm2 and the nulling
+zero stays in the left half-plane at every corner and input. A fixed rppd ceiling in
+parallel with MZ caps R_Z at the bottom of the input range, where MZ alone would run away,
+and opens with MZ during calibration (``doc/loop_mismatch.rst``). The first stage runs at
+1 uA, 500 nA a side, with input devices of 660 um2 for the noise stretch. During calibration S2 and S4 put
 both inputs on SNSN and open the loop, and the controller sets one trim bit at a time,
 reading OUT through a two-inverter detector. The drawn core is the op-amp with MZ, Cc and
 the replica, and the trim DAC.
@@ -103,8 +106,11 @@ Calibration
 EN is synchronized, and the search starts on its level while the controller is idle, so a
 glitch on EN after DONE runs a new calibration. Each of the six decisions takes 16 clock
 cycles. It begins with two cycles of CAL low, which brings the amplifier back from the
-rail that the last trial left it at, then opens the loop. The trial bit is cleared when the
-detector is high on the sixteenth edge. After bit 0 the loop closes and DONE rises four
+rail that the last trial left it at, then opens the loop. The first synchronizer flop
+captures DET twelve cycles after the loop opens, and the trial bit is cleared when the
+synchronized DET is high two edges later. The specification gives each decision sixteen
+open-loop cycles, so this timing is listed as unmet (``calibration_timing`` in
+``signoff/pending``). After bit 0 the loop closes and DONE rises four
 cycles later, 102.5 cycles after EN at every corner and sample. The half unit of the DAC
 sits on Y while CAL is high and on X afterwards, which centres the residual within half an
 LSB either side of zero. SAT rises with DONE when the code ends at 0 or 63, which happens
@@ -293,4 +299,4 @@ Layout
 
 .. image:: core_layout.png
 
-The core measures 345.5 by 172.7 um. Its layout is described in ``doc/layout.rst``.
+The core measures 415.1 by 152.6 um. Its layout is described in ``doc/layout.rst``.

@@ -21,23 +21,23 @@ which lowers k at 100 mV, where k is least.
 Sizing
 ------
 
-Operating points at the nominal corner (schematic, 10 mV input unless stated).
+Operating points at the nominal corner (schematic, 10 mV input for gm2, 50 mV for gm1).
 
 =======  =========  =========  ==================  ===============================
 Corner   gm1 (uS)   gm2 (uS)   Segment (kOhm)      Switch on-resistance (kOhm)
 =======  =========  =========  ==================  ===============================
-tt       7.30       45.4       12.33               0.7
-ss_cold  9.06       56.7       13.43               57 (13 at 100 mV)
-ff_hot   6.05       37.8       11.27               0.3
+tt       14.7       45.4       12.33               0.7
+ss_cold  18.3       56.7       13.43               57 (13 at 100 mV)
+ff_hot   12.2       37.8       11.27               0.3
 =======  =========  =========  ==================  ===============================
 
-At ss_cold the bound is 4/9.06 uS + 1/56.7 uS = 459 kOhm. Thirty segments give 403 kOhm
-there, and the switch, whose gate sees only 0.53 V over OUT1, adds 57 kOhm at 10 mV input,
-460 kOhm in all. A switch of 0.3/0.13 um let the phase margin fall to 31 degrees at ss_cold
-and 10 mV, so it is ten times wider. RF is written as one instance a segment, so the count
-is the only thing to change when gm1 moves. With gm1 about 2.2 times today's, the bound at
-ss_cold falls near 220 kOhm and the count to about twelve, and the switch's 57 kOhm is then a
-quarter of RF, so a wider switch is worth a look at that point.
+With the first stage of the noise pass (1 uA tail) the bound at ss_cold is
+4/18.3 uS + 1/56.7 uS = 236 kOhm. Twelve segments give 161 kOhm there, and the switch,
+whose gate sees only 0.53 V over OUT1, adds 57 kOhm at 10 mV input, 218 kOhm in all. A
+switch of 0.3/0.13 um let the phase margin fall to 31 degrees at ss_cold and 10 mV, so it
+is ten times wider. RF is written as one instance a segment, so the count is the only
+thing to change when gm1 moves. With the first stage before the noise pass (gm1 of
+9.06 uS at ss_cold) the bound was 459 kOhm and the ceiling had 30 segments.
 
 Measurements
 ------------
