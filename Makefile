@@ -115,12 +115,13 @@ curves: build layout $(DEPS)
 # the best. make compare runs both designs, writes build/compare/table.rst and redraws
 # doc/phase_margin.png.
 FIXED_RZ := build/bench/sense_fixed_rz.spice
-# The pick of make fixed_sweep, 463 kOhm at tt
-FIXED_SEGMENTS ?= 36
-FIXED_SWEEP ?= 16 24 32 34 36 38 40 48 56 64 68 72 80
+# The pick of make fixed_sweep, 287 kOhm at tt
+FIXED_SEGMENTS ?= 23
+FIXED_SWEEP ?= 8 12 14 16 17 18 19 20 21 22 23 24 32
 COMPARE := curves/compare.toml
 COMPARE_INPUTS := vin=0.01,0.02,0.05,0.1
 COMPARE_JOBS := 3
+comma := ,
 
 fixed_sweep: build $(DEPS)
 	rm -rf build/compare/sweep_* && mkdir -p build/compare
@@ -132,15 +133,22 @@ fixed_sweep: build $(DEPS)
 	done
 	$(PYTHON) tools/nulling_compare.py sweep build/compare build/compare/sweep.rst
 
+# A missed row is a finding of the comparison, not a failed run, so signoff's exit 1 passes when
+# every row reads met or missed. nulling_compare.py still fails on a run without its figures.
+define compare_sim
+	$(SIGNOFF) sim $(COMPARE) loop loop_fixed_rz --schematic $(2) -j $(COMPARE_JOBS) --out build/compare/$(1) \
+		> build/compare/$(1).log 2>&1; status=$$?; \
+	if [ $$status -eq 1 ] && grep -q ', missed on the schematic' build/compare/$(1).log && \
+		! grep '^row ' build/compare/$(1).log | grep -q -v -E ', (met|missed) on the schematic'; then \
+		grep ', missed on the schematic' build/compare/$(1).log | sort -u; status=0; fi; \
+	[ $$status -eq 0 ] || { cat build/compare/$(1).log; exit 1; }
+endef
+
 compare: build $(DEPS)
 	mkdir -p build/compare
 	$(PYTHON) tools/fixed_nulling_netlist.py cells $(FIXED_RZ) --segments $(FIXED_SEGMENTS)
-	$(SIGNOFF) sim $(COMPARE) loop loop_fixed_rz --schematic --corner tt,ss_cold,ff_hot --samples 20 \
-		--at $(COMPARE_INPUTS) --at ibias=200n,250n,300n -j $(COMPARE_JOBS) --out build/compare/mismatch \
-		> build/compare/mismatch.log 2>&1 || { cat build/compare/mismatch.log; exit 1; }
-	$(SIGNOFF) sim $(COMPARE) loop loop_fixed_rz --schematic --corner $(CROSSINGS) --samples 0 \
-		--at $(COMPARE_INPUTS) -j $(COMPARE_JOBS) --out build/compare/crossings \
-		> build/compare/crossings.log 2>&1 || { cat build/compare/crossings.log; exit 1; }
+	$(call compare_sim,mismatch,--corner tt$(comma)ss_cold$(comma)ff_hot --samples 20 --at $(COMPARE_INPUTS) --at ibias=200n$(comma)250n$(comma)300n)
+	$(call compare_sim,crossings,--corner $(CROSSINGS) --samples 0 --at $(COMPARE_INPUTS))
 	$(PYTHON) tools/nulling_compare.py compare build/compare build/compare/table.rst
 	$(PYTHON) tools/curves.py build doc margin
 

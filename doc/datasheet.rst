@@ -240,20 +240,21 @@ ff_hot.
 
 Worst phase margin of the gain-8 loop over 20 mismatch samples and IBIAS of 200, 250 and
 300 nA, at each corner and input, with the tracking MZ and with MZ, ceiling and switch
-replaced by the best single fixed rppd, 36 segments or 463 kOhm at tt. Both are on the
-schematic, because the fixed copy is written from it by ``tools/fixed_nulling_netlist.py``,
-and come from ``make compare`` (``doc/nulling_comparison.rst``, which also gives the eight
-crossings and how the fixed value was chosen).
+replaced by the best single fixed rppd, 23 segments or 287 kOhm at tt. Both are on the
+schematic of commit 96b327b, because the fixed copy is written from it by
+``tools/fixed_nulling_netlist.py``, and come from ``make compare``
+(``doc/nulling_comparison.rst``, which also gives the eight crossings and how the fixed
+value was chosen).
 
 The fixed resistor has the higher margin and k everywhere. The tracking MZ holds at least
-73.2 degrees (ff_hot, 100 mV, 200 nA) against 81.6, and k of at least 1.93 against 7.27.
-The replica lowers R_Z as the second-stage current rises with the input, so its zero
-moves toward the output pole at 100 mV. The tracking MZ keeps the loop-gain plateau at
-0.47 or less in every run, where the fixed resistor reaches 0.59 at ss_cold and 300 nA,
-beyond the 0.5 of the loop_plateau row. A fixed resistor's plateau follows gm1 and the
-bias current, and 68 segments, the count with the largest margin at 250 nA, gave 55
-degrees at ss_cold and 300 nA with its plateau past one. The fixed value must be chosen
-again whenever the first stage changes.
+67.5 degrees (ff_hot, 100 mV) against 77.8, and k of at least 1.44 against 4.60. The
+replica lowers R_Z as the second-stage current rises with the input, so its zero moves
+toward the output pole at 100 mV, and at 200 nA three of the 20 samples at ff_hot fall
+below k of 1.5 (2.04 or more at 250 nA). The tracking MZ keeps the loop-gain plateau at
+0.41 or less in every run, where the fixed resistor reaches 0.59 at ss_cold and 300 nA,
+beyond the 0.5 of the loop_plateau row. A fixed resistor's plateau follows gm1 and the bias
+current, so the fixed value must be chosen again whenever the first stage changes (36
+segments on the former first stage, 23 on this one).
 
 .. image:: drift.png
 

@@ -160,8 +160,8 @@ Longer records run outside CI, and their results are in `doc/`:
 | `make mismatch` | the whole circuit with 100 mismatch samples a corner (`doc/mismatch.rst`) |
 | `make yield` | the model bench with 30 mismatch samples a corner, then the model's calibration yield over 10,000 parts a corner (`doc/yield.rst`) |
 | `make curves` | the datasheet's curves (`doc/*.png`), after `make mismatch`, `make yield` and `make compare` |
-| `make fixed_sweep` | the loop bench with MZ replaced by fixed rppd chains of several lengths, to pick the best (`doc/nulling_comparison.rst`) |
-| `make compare` | the tracking MZ against that fixed resistor with mismatch, IBIAS of 200 to 300 nA and at the crossings, and the phase-margin curve (`doc/nulling_comparison.rst`) |
+| `make fixed_sweep` | the loop bench on the schematic with MZ replaced by fixed rppd chains of several lengths, to pick the best (`doc/nulling_comparison.rst`) |
+| `make compare` | the tracking MZ against that fixed resistor on the schematic, with mismatch, IBIAS of 200 to 300 nA and at the crossings, and the phase-margin curve (`doc/nulling_comparison.rst`) |
 | `make flow` | the calibration logic through the OpenROAD flow alone (`doc/flow.rst`) |
 | `make gmid` | the gm/ID tables for sizing |
 
