@@ -255,8 +255,11 @@ second-pass and chopper plan. No limit was eased. Project rows named here are in
      - The 25 to 75 mV step at ss_cold overshot by about 50 mV and rang, although the
        small-signal margin there was 78 degrees or more.
      - minor
-     - The ``step`` bench prints the overshoot of every edge of both steps, and the
-       second pass is judged on it.
+     - The ``step`` bench prints the overshoot of every edge of both steps. The second
+       pass did not reduce it: at ss_cold the rising edges overshoot by 54.6 mV (25 to
+       75 mV) and 51.6 mV (10 to 60 mV) and the falling edges by 29.1 and 24.4 mV, and
+       every edge still settles within 11.1 us (extracted core). The large-signal cause
+       was not worked further.
      - ``step`` bench at every corner, reported row ``step_overshoot`` and project row
        ``low_step_settling``.
    * - P1

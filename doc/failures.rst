@@ -407,3 +407,14 @@ stopped once a 2u/6u mirror gave 0.012 LSB at tt and ss_cold. A 4u/6u mirror giv
 LSB at both as well and keeps more of the noise margin (114.7 against 116.8 nV/rtHz at
 ff_hot on the schematic), so the mirror is now 4u/6u. The cause inside the mirror was not
 isolated further.
+
+k at the low bias current
+-------------------------
+
+With the first stage of the noise pass, the comparison of ``make compare`` (schematic, the
+design with the 4u/12u mirror) gave k of 1.44, 1.46 and 1.48 in 3 of 20 samples at ff_hot,
+100 mV and IBIAS of 200 nA, below the 1.5 that the nulling_ratio rows hold at the bench's
+250 nA. The same point without mismatch gives 1.63, and at 250 nA the least k is 2.0. A
+lower bias current lowers gm2 and the replica current together, and the ceiling, which
+does not scale, then takes a larger share of R_Z. The design was not changed for it, and
+no row runs at 200 nA.
