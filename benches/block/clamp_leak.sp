@@ -23,13 +23,14 @@ cload out 0 5p
 .control
 set num_threads=1
 
-* The plate Z has no other DC path, so the terminal current of MZ at Z is all that the
-* off clamp and the junctions at Z leak. It is drawn from OUT1, which is the same as
-* moving INP up by that current over gm of one input device.
+* The plate Z reaches OUT1 at DC only through MZ and through the ceiling and its switch, so
+* the drain currents of MZ and of the switch carry what the off clamp and the junctions at Z
+* leak into OUT1. It is drawn from OUT1, which is the same as moving INP up by that current
+* over gm of one input device.
 op
 let vout_20 = v(out)
 let clamp_20 = @n.xdut.xcore.xamp.xmclamp1.nsg13_lv_nmos[ide] + @n.xdut.xcore.xamp.xmclampp1.nsg13_lv_pmos[ide]
-let pull_20 = -(@n.xdut.xcore.xamp.xmz_1.nsg13_lv_nmos[ide] + @n.xdut.xcore.xamp.xmz_2.nsg13_lv_nmos[ide])
+let pull_20 = -(@n.xdut.xcore.xamp.xmz_1.nsg13_lv_nmos[ide] + @n.xdut.xcore.xamp.xmzs.nsg13_lv_nmos[ide])
 let gm1_20 = @n.xdut.xcore.xamp.xminp.nsg13_lv_pmos[gm]
 let z_minus_vzr_20 = v(xdut.xcore.z) - v(xdut.vzr)
 
@@ -37,7 +38,7 @@ alter vshunt dc = 0.08
 op
 let vout_80 = v(out)
 let clamp_80 = @n.xdut.xcore.xamp.xmclamp1.nsg13_lv_nmos[ide] + @n.xdut.xcore.xamp.xmclampp1.nsg13_lv_pmos[ide]
-let pull_80 = -(@n.xdut.xcore.xamp.xmz_1.nsg13_lv_nmos[ide] + @n.xdut.xcore.xamp.xmz_2.nsg13_lv_nmos[ide])
+let pull_80 = -(@n.xdut.xcore.xamp.xmz_1.nsg13_lv_nmos[ide] + @n.xdut.xcore.xamp.xmzs.nsg13_lv_nmos[ide])
 let gm1_80 = @n.xdut.xcore.xamp.xminp.nsg13_lv_pmos[gm]
 let z_minus_vzr_80 = v(xdut.xcore.z) - v(xdut.vzr)
 
