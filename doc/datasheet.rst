@@ -121,9 +121,13 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table comes from ``make check`` in ``.ci/run`` on a clean clone of
-commit 847b978, that is ``signoff run`` on ``signoff/luzsensetrim.toml`` and
+commit 5dc85f7, that is ``signoff run`` on ``signoff/luzsensetrim.toml`` and
 ``signoff/core.toml``, at the three corners, with 20 fixed-seed mismatch samples a corner
-on the rows that name samples. Both configurations ended in ``SIGNOFF PASS``. The figure is
+on the rows that name samples. ``signoff/core.toml`` ended in ``SIGNOFF PASS``. In
+``signoff/luzsensetrim.toml`` the clamp_leak bench still probed the second MZ unit that the
+second pass removed, so clamp_leak_offset was not measured there. With the bench mended
+(commit 06a2c04) it gives 0.92 uV at ff_hot (``signoff sim signoff/luzsensetrim.toml
+clamp_leak --corner ff_hot --samples 2``). The figure is
 the worst over corners, inputs and samples, with the range in brackets. The Source column
 says what was simulated:
 
@@ -140,9 +144,49 @@ says what was simulated:
 
 .. include:: results_table.rst
 
-The noise stretch row is missed, and it is listed in ``signoff/pending``. The input pair
-and load areas of 150 um2 or more give about 130 nV/rtHz by the budget, and 120 nV/rtHz
-would take more tail current or area.
+The noise stretch row is met at every corner. The noise bench groups the input-referred
+contributions at 1 kHz by the nets of each device, so the extracted core's renumbered
+devices are grouped too:
+
+.. list-table:: Input-referred noise at 1 kHz by group, nV/rtHz (extracted core, same run)
+   :header-rows: 1
+
+   * - Corner
+     - Pair
+     - Folding sinks
+     - Mirror
+     - Auxiliary amplifiers
+     - Cascodes
+     - Divider
+     - Rest
+     - Total
+   * - tt
+     - 65.1
+     - 41.7
+     - 40.2
+     - 5.2
+     - 0.05
+     - 46.7
+     - 16.3
+     - 100.3
+   * - ss_cold
+     - 54.7
+     - 34.2
+     - 35.1
+     - 3.8
+     - 0.03
+     - 42.9
+     - 14.2
+     - 86.3
+   * - ff_hot
+     - 76.8
+     - 49.2
+     - 42.0
+     - 14.2
+     - 0.24
+     - 50.1
+     - 19.7
+     - 114.8
 
 ngspice has no periodic noise analysis, and its devices are silent in transient. The
 noise figures are therefore an estimate from ``.noise`` of the closed loop in operation,
@@ -168,48 +212,55 @@ transistors':
      - Transistors, tt / ss_cold / ff_hot
      - Transistor run
    * - Code after the search
-     - 32 / 32 / 33
-     - 32 / 32 / 33
-     - ``full`` without mismatch, schematic (``make mismatch``)
+     - 32 / 31 / 32
+     - 32 / - / -
+     - ``full`` without mismatch, extracted core (tt only)
    * - Offset before trim, code 100000 (uV)
-     - 29.2 / -56.1 / 167.8
-     - 29.6 / -54.6 / 177.5
-     - ``trim_curve``, extracted core, closed loop at code 32
+     - -30.2 / -63.5 / 13.4
+     - -20.7 / - / -
+     - ``full`` without mismatch, extracted core (tt only)
    * - Offset after trim (uV)
-     - 29.2 / -56.1 / -23.1
-     - 33.2 / -54.9 / -6.0
-     - ``full`` without mismatch, schematic (``make mismatch``)
+     - -30.2 / 42.7 / 13.4
+     - -20.7 / - / -
+     - ``full`` without mismatch, extracted core (tt only)
    * - LSB at the input (uV)
-     - 131.7 / 102.1 / 188.5
-     - 131.7 / 102.2 / 188.4
-     - ``trim_curve``, extracted core, codes 0 to 63
+     - 133.6 / 106.3 / 173.6
+     - 133.5 / 106.0 / 174.0
+     - ``trim_transfer``, schematic copy, static nulls
    * - Gain after calibration
-     - 7.9987 / 7.9986 / 7.9977
-     - 7.9988 / 7.9986 / 7.9981
-     - ``full`` without mismatch, schematic (``make mismatch``)
+     - 7.9994 / 7.9992 / 7.9983
+     - 7.9995 / - / -
+     - ``full`` without mismatch, extracted core (tt only)
    * - Open-loop gain at 50 mV (dB)
-     - 94.2 / 93.1 / 89.0
-     - 94.6 / 93.4 / 89.2
-     - ``openloop_curve``, extracted core, at 1 Hz
+     - 100.2 / 98.6 / 91.6
+     - 100.3 / 98.8 / 91.5
+     - ``openloop``, extracted core
    * - Noise at 1 kHz (nV/rtHz)
-     - 166.9 / 142.5 / 203.9
-     - the ``noise`` row above
+     - 99.7 / 85.5 / 114.3
+     - 100.3 / 86.3 / 114.8
      - ``noise``, extracted core
-   * - V_M / A_OL in calibration (uV)
-     - 9.5 / 9.9 / 29.6
-     -
-     -
 
-The model's figures are from ``signoff sim signoff/luzsensetrim.toml model --corner
-tt,ss_cold,ff_hot`` (``doc/model.rst``), and they are the same in the run above.
+All figures are from the ``.ci/run`` of commit 5dc85f7 named above, the model's from the
+``model`` bench's log at each corner. The sign-off runs the full bench without mismatch at
+tt only, so the other corners have no nominal transistor figure here. model_agreement is
+74.0, 40.6 and 268.6 uV at tt, ss_cold and ff_hot, against 7.2, 24.4 and 101.7 uV for the
+first drawn core. The larger figure at ff_hot was not traced to a model term.
 
 Calibration yield
 -----------------
 
+The DAC unit is 1 nA with the 1 uA tail, so the LSB stays near that of the first drawn core
+while the larger input and sink devices cut the raw offset. Over the 20 mismatch samples of
+the full bench in the run above (extracted core) the raw offset has a sigma of 211, 210 and
+200 uV at tt, ss_cold and ff_hot, with means of 20, -19 and 82 uV, and the trim range of
+31.5 LSB either side (133.5, 106.0 and 174.0 uV) leaves 19.9, 15.8 and 27.0 sigma beyond the
+mean. The codes ran from 27 to 35 of 0 to 63.
+
 ``make yield`` draws 10,000 parts a corner through the model, with the raw offset sigma and
 the spread of every DAC bit from 30 mismatch samples of the model's block runs on the
-schematics (``doc/yield.rst``). Every part trims to within 0.4 mV at every corner, none ends
-in SAT, and the trim range margin is 6.0 sigma at least (ss_cold). These are model figures.
+schematics (``doc/yield.rst``). It was last run on the first drawn core, where every part
+trimmed to within 0.4 mV at every corner, none ended in SAT, and the trim range margin was
+6.0 sigma at least (ss_cold). It was not rerun on the second pass.
 
 Curves
 ------
@@ -218,7 +269,9 @@ All curves come from ``make curves``, which runs the decks of ``curves/curves.to
 ``signoff sim`` and draws the figures with ``tools/curves.py``, except the offset histograms,
 which come from ``make mismatch`` (``doc/mismatch.rst``), the phase margin, which comes from
 ``make compare`` (``doc/nulling_comparison.rst``), and the drift, which comes from the
-model.
+model. The open-loop, step, offset histogram, trim transfer and drift curves were drawn for
+the first drawn core and were not redrawn for the second pass; the results table above
+gives the second pass's figures.
 
 .. image:: openloop.png
 

@@ -30,6 +30,16 @@ def test_minutes_are_summed_by_bench(tmp_path):
     assert result["spec/loop"] == (pytest.approx(0.2), 1)
 
 
+def test_command_benches_count_too(tmp_path):
+    folder = tmp_path / "spec/model/tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 -m model.bench\n")
+    (folder / "command.log").write_text("done\n")
+    os.utime(folder / "command.log.cmd", (500, 500))
+    os.utime(folder / "command.log", (530, 530))
+    assert run_times.bench_minutes(tmp_path)["spec/model"] == (pytest.approx(0.5), 1)
+
+
 def test_a_log_older_than_its_command_or_missing_fails(tmp_path):
     make_run(tmp_path / "spec/full/tt", 1000, -5)
     with pytest.raises(RunTimeError):

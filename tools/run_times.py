@@ -10,12 +10,12 @@ class RunTimeError(Exception):
     pass
 
 
-def run_seconds(folder):
+def run_seconds(folder, log="run.log"):
     """Seconds from the command line being written to the run's log being closed."""
-    start = folder / "run.log.cmd"
-    end = folder / "run.log"
+    start = folder / f"{log}.cmd"
+    end = folder / log
     if not end.exists():
-        raise RunTimeError(f"{folder}: run.log.cmd without run.log")
+        raise RunTimeError(f"{folder}: {log}.cmd without {log}")
     seconds = end.stat().st_mtime - start.stat().st_mtime
     if seconds < 0:
         raise RunTimeError(f"{folder}: the log is older than its command")
@@ -25,16 +25,17 @@ def run_seconds(folder):
 def bench_minutes(root):
     """Summed run minutes and run count for each bench folder below root.
 
-    A run folder holds run.log.cmd and run.log. The bench is the folder above it, named by its
-    path from root.
+    A run folder holds run.log.cmd and run.log, or command.log.cmd and command.log for a
+    command bench. The bench is the folder above it, named by its path from root.
     """
     root = Path(root)
     totals = defaultdict(lambda: [0.0, 0])
-    for command in sorted(root.rglob("run.log.cmd")):
-        folder = command.parent
-        bench = folder.parent.relative_to(root).as_posix()
-        totals[bench][0] += run_seconds(folder) / 60
-        totals[bench][1] += 1
+    for log in ("run.log", "command.log"):
+        for command in sorted(root.rglob(f"{log}.cmd")):
+            folder = command.parent
+            bench = folder.parent.relative_to(root).as_posix()
+            totals[bench][0] += run_seconds(folder, log) / 60
+            totals[bench][1] += 1
     if not totals:
         raise RunTimeError(f"no runs below {root}")
     return {bench: (minutes, count) for bench, (minutes, count) in totals.items()}

@@ -21,7 +21,7 @@ A two-stage Miller op-amp (pMOS input pair, NMOS common-source second stage) is 
 The core (op-amp with MZ, Cc and its replica, and the trim DAC) is drawn, and the
 sign-off configuration simulates it from its extracted netlist (Magic, capacitance only)
 with the other blocks as schematics. Every figure below comes from `make check` in
-`.ci/run` on a clean clone of commit 847b978, that is `signoff run` on
+`.ci/run` on a clean clone of commit 5dc85f7, that is `signoff run` on
 `signoff/luzsensetrim.toml` and `signoff/core.toml`, at tt (1.2 V, 27 C), ss_cold (1.08 V,
 -40 C) and ff_hot (1.32 V, 105 C), with 20 fixed-seed mismatch samples a corner on the rows
 that name samples. The figure is the worst over corners, inputs and samples, with the range
@@ -34,40 +34,52 @@ both written by `tools/results_table.py` from the run's spec tables.
 <!-- results table: written by tools/results_table.py -->
 | Row | Limit | Figure, worst (range) | Where | Status | Source |
 |---|---|---|---|---|---|
-| Input offset after calibration, magnitude, at the calibration temperature (offset) | at most 1000 | 105.5 uV (1.63 to 105.5) | ff_hot sample 12 | met | extracted core |
-| Input offset after calibration, stretch goal (offset_stretch) | at most 400 | 105.5 uV (1.63 to 105.5) | ff_hot sample 12 | met, stretch | extracted core |
-| Input offset before calibration (trim code at mid-scale), magnitude, reported (offset_untrimmed) | no limit | 467.18 uV (17.17 to 1286.1) | tt sample 1 | reported, stretch | extracted core |
+| Input offset after calibration, magnitude, at the calibration temperature (offset) | at most 1000 | 102.72 uV (0.06 to 102.72) | ff_hot sample 19 | met | extracted core |
+| Input offset after calibration, stretch goal (offset_stretch) | at most 400 | 102.72 uV (0.06 to 102.72) | ff_hot sample 19 | met, stretch | extracted core |
+| Input offset before calibration (trim code at mid-scale), magnitude, reported (offset_untrimmed) | no limit | 140.41 uV (7.35 to 482.14) | tt sample 1 | reported, stretch | extracted core |
 | Clock cycles from enable to DONE (done_cycles) | at most 112 | 102.5 cycles | tt sample 1 | met | extracted core |
-| Gain after calibration, slope between 20 and 80 mV inputs (gain) | at least 7.92, at most 8.08 | 8.0187 V/V (7.9824 to 8.0187) | tt sample 8 | met | extracted core |
-| Gain after calibration at the typical corner, no mismatch (gain_tt) | at least 7.92, at most 8.08 | 7.9989 V/V | tt | met | extracted core |
-| Analog supply power at 50 mV input after calibration, clock stopped (power) | at most 10 | 4.6887 uW | tt | met | extracted core |
-| Phase margin of the gain-8 loop with 5 pF load, by loop-gain injection (phase_margin) | at least 60 | 73.91 deg (73.91 to 118.42) | ff_hot vin=0.1 | met | extracted core |
-| Open-loop DC gain over the 10 to 100 mV input range, loaded by the feedback network and 5 pF (dc_gain) | at least 70 | 79.909 dB (79.909 to 97.077) | ff_hot vin=0.01 | met | extracted core |
-| Settling to 0.1% after a 50 mV input step, worst of rising and falling (settling) | at most 25 | 9.08 us (6.62 to 9.08) | tt | met | extracted core |
-| Input-referred noise density at 1 kHz, from .noise in the gain-8 loop (noise) | at most 120 | 204.89 nV/rtHz (143.71 to 204.89) | ff_hot | missed, stretch | extracted core |
-| Largest output difference between model and transistors at 20 and 80 mV inputs, same trim code (model_agreement) | at most 1000 | 101.73 uV (7.194 to 101.73) | ff_hot | met | model against extracted core |
+| Gain after calibration, slope between 20 and 80 mV inputs (gain) | at least 7.92, at most 8.08 | 8.0242 V/V (7.9792 to 8.0242) | tt sample 15 | met | extracted core |
+| Gain after calibration at the typical corner, no mismatch (gain_tt) | at least 7.92, at most 8.08 | 7.9995 V/V | tt | met | extracted core |
+| Analog supply power at 50 mV input after calibration, clock stopped (power) | at most 10 | 5.5362 uW | tt | met | extracted core |
+| Phase margin of the gain-8 loop with 5 pF load, by loop-gain injection (phase_margin) | at least 60 | 71.82 deg (71.82 to 88.78) | ff_hot vin=0.1 | met | extracted core |
+| Open-loop DC gain over the 10 to 100 mV input range, loaded by the feedback network and 5 pF (dc_gain) | at least 70 | 83.915 dB (83.915 to 102.7) | ff_hot vin=0.01 | met | extracted core |
+| Settling to 0.1% after a 50 mV input step, worst of rising and falling (settling) | at most 25 | 11.04 us (9.52 to 11.04) | ss_cold | met | extracted core |
+| Input-referred noise density at 1 kHz, from .noise in the gain-8 loop (noise) | at most 120 | 114.76 nV/rtHz (86.329 to 114.76) | ff_hot | met, stretch | extracted core |
+| Largest output difference between model and transistors at 20 and 80 mV inputs, same trim code (model_agreement) | at most 1000 | 268.63 uV (40.561 to 268.63) | ff_hot | met | model against extracted core |
 | Failed checks of the self-checking calibration-logic testbench (logic_bench) | at most 0 | 0 checks | tt | met | RTL, Icarus |
 | Outputs unknown after reset in Icarus (logic_reset) | at most 0 | 0 outputs | tt | met | RTL, Icarus |
 | Detailed-routing violations of the calibration logic in the stock flow (flow_routing) | at most 0 | 0 violations | tt | met | routed logic, OpenROAD |
 | Worst setup or hold slack at the slow corner with 5% derate (flow_slack_slow) | at least 0 | 0.371 ns | tt | met | routed logic, OpenROAD |
 | Worst setup or hold slack at the fast corner with 5% derate (flow_slack_fast) | at least 0 | 0.128 ns | tt | met | routed logic, OpenROAD |
-| Least source-drain voltage of the input devices at the end of calibration, both inputs on SNSN (headroom_ut) | at least 4 | 6.87 U_T (6.87 to 9.55) | ff_hot sample 1 | met | extracted core |
-| Distance of the free plate of Cc from the nearer rail during calibration (plate_headroom) | at least 0 | 200.9 mV (200.9 to 427.5) | ff_hot sample 15 | met | extracted core |
-| R_Z gm2 from the operating point, so the nulling zero stays in the left half-plane (nulling_ratio) | at least 1.5 | 3.18 V/V (3.18 to 57.375) | ff_hot vin=0.1 | met | extracted core |
-| Phase margin of each regulated cascode's auxiliary loop, in operation at 50 mV and with CAL high (local_loop_margin) | at least 60 | 82.78 deg (82.78 to 86.6) | ff_hot cal=0 | met | schematic copy |
-| Input offset that the open plate clamp leaves after calibration, from its leak at 20 and 80 mV input (clamp_leak_offset) | at most 20 | 1.9833 uV (1.6884 to 1.9833) | ff_hot sample 19 | met | schematic copy |
+| Least source-drain voltage of the input devices at the end of calibration, both inputs on SNSN (headroom_ut) | at least 4 | 5.02 U_T (5.02 to 8.44) | ff_hot sample 4 | met | extracted core |
+| Distance of the free plate of Cc from the nearer rail during calibration (plate_headroom) | at least 0 | 184.5 mV (184.5 to 403.3) | ff_hot sample 13 | met | extracted core |
+| Peak-to-peak of OUT in each window whose average gives the offset, gain or power, so that an oscillating part cannot pass (out_pp) | at most 400 | 2.8 uV (0.01 to 2.8) | ss_cold sample 19 | met | extracted core |
+| Settling to 0.1% after a 10 to 60 to 10 mV input step, worst of rising and falling (low_step_settling) | at most 25 | 11.04 us (10.2 to 11.04) | ss_cold | met | extracted core |
+| Largest overshoot at OUT past the settled value, over the four edges of both steps, reported (step_overshoot) | no limit | 43.797 mV (26.459 to 54.63) | tt | reported, stretch | extracted core |
+| R_Z gm2 from the operating point, so the nulling zero stays in the left half-plane (nulling_ratio) | at least 1.5 | 2.358 V/V (2.358 to 11.415) | ff_hot vin=0.1 | met | extracted core |
+| Least phase margin over every unity crossing of the loop gain, with mismatch, at 10 mV input and at 100 mV where it is least (phase_margin_mismatch) | at least 60 | 70.67 deg (70.67 to 92.11) | ff_hot vin=0.1 sample 8 | met | extracted core |
+| R_Z gm2 with mismatch at 100 mV input, where R_Z is least (nulling_ratio_mismatch) | at least 1.5 | 1.934 V/V (1.934 to 6.54) | ff_hot vin=0.1 sample 8 | met | extracted core |
+| Loop gain where the nulling zero flattens it, gm1 (R_Z - 1/gm2) / 8, with mismatch at 10 mV input, where R_Z is largest (loop_plateau) | at most 0.5 | 0.3683 V/V (0.1007 to 0.3683) | ss_cold vin=0.01 sample 9 | met | extracted core |
+| Phase margin of each regulated cascode's auxiliary loop, in operation at 50 mV and with CAL high (local_loop_margin) | at least 60 | 70.85 deg (70.85 to 74.73) | ff_hot cal=0 | met | schematic copy |
+| Input offset that the open plate clamp leaves after calibration, from its leak at 20 and 80 mV input (clamp_leak_offset) | at most 20 | not measured | - | not measured | schematic copy |
 | Widest distance of a calibrated code edge from its static null, so no decision is left to settling (trim_unsure_zone) | at most 0.1 | 0.012 LSB | tt | met | schematic copy |
-| Input offset after calibration with SNSN 10 mV above VSS, OUT measured against SNSN (offset_snsn) | at most 1000 | 29.74 uV | tt vsnsn=0.01 | met | extracted core |
+| Peak-to-peak of OUT in the windows that give each trim-transfer calibration's residual (trim_transfer_out_pp) | at most 400 | 0.021 uV (0.017 to 0.021) | ff_hot | met | schematic copy |
+| Input offset after calibration with SNSN 10 mV above VSS, OUT measured against SNSN (offset_snsn) | at most 1000 | 20.77 uV | tt vsnsn=0.01 | met | extracted core |
 | EN raised before IBIAS flows: DONE and SAT both high (3) after the first search (late_bias_saturates) | at least 3, at most 3 | 3 flags | tt | met | extracted core |
 | After IBIAS flows and EN is toggled: DONE high and SAT low (1) (late_bias_retry) | at least 1, at most 1 | 1 flags | tt | met | extracted core |
-| Input offset after the retried calibration (late_bias_offset) | at most 1000 | 29.6 uV | tt | met | extracted core |
-| Open-loop DC gain of the drawn core over the 10 to 100 mV input range, fed by the bias block and loaded by the feedback network and 5 pF (core_dc_gain) | at least 70 | 79.909 dB (79.909 to 97.077) | ff_hot vin=0.01 | met | extracted core |
+| Input offset after the retried calibration (late_bias_offset) | at most 1000 | 20.72 uV | tt | met | extracted core |
+| Peak-to-peak of OUT in the windows that give the retried offset (late_bias_out_pp) | at most 400 | 0.013 uV | tt | met | extracted core |
+| Open-loop DC gain of the drawn core over the 10 to 100 mV input range, fed by the bias block and loaded by the feedback network and 5 pF (core_dc_gain) | at least 70 | 83.915 dB (83.915 to 102.7) | ff_hot vin=0.01 | met | extracted core |
 <!-- end of results table -->
 
-Both configurations ended in `SIGNOFF PASS`, and the faults check caught every planted
-fault: the inverted detector sense (292 failed checks), the DAC bit with another bit's
-finger count (11205 uV of model disagreement at ff_hot), MZ of another unit (R_Z gm2 of
-0.697 at ff_hot and 100 mV) and the wrong tie strips (DRC).
+In that run `signoff/core.toml` ended in `SIGNOFF PASS`. `signoff/luzsensetrim.toml` failed
+one row, clamp_leak_offset, whose bench still probed the second MZ unit that the second pass
+removed. With the bench mended (commit 06a2c04) that row gives 0.92 uV at ff_hot
+(`signoff sim signoff/luzsensetrim.toml clamp_leak --corner ff_hot --samples 2`), and every
+other row is met. The faults check caught every planted fault: the inverted detector sense
+(292 failed checks), the DAC bit with another bit's finger count (10890 uV of model
+disagreement at ff_hot), MZ of another unit (R_Z gm2 of 1.0 at ff_hot and 100 mV) and the
+wrong tie strips (DRC).
 
 The noise stretch row gates nothing and stays missed (`signoff/pending`). Design failures
 met on the way are in `doc/failures.rst`, the design reviews in `doc/design_review.rst`,
@@ -100,12 +112,39 @@ with each decision starting from where the last one left OUT the unsure zone was
 
 ### Run time
 
-One run of the full bench (1.35 ms of the whole circuit with the calibration logic in
-d_cosim) takes about 3.3 minutes of CPU at tt on the extracted core, twice the
-schematic's. The whole of `.ci/run` above took 44 minutes on this machine's 8 cores (293 minutes of
-CPU), most of it the 62 full runs and the three trim_transfer runs. The model bench takes
-about 40 s of CPU a corner, the logic testbench and reset test a few seconds, and the flow
-about 90 s on two cores.
+`.ci/run` on a clean clone of commit 5dc85f7 took 52.8 minutes on this machine's 8 cores
+and 300 minutes of CPU (`/usr/bin/time` around it). The table sums, for each bench, the time
+from each run's command line to the close of its log (`tools/run_times.py` over
+`build/signoff/`). Up to about ten jobs shared the 8 cores during the run, so these minutes
+exceed the CPU time of the runs by up to a quarter.
+
+| Bench | Runs | Run minutes | Rows |
+|---|---|---|---|
+| full | 62 | 321.1 | offset, offset_stretch, offset_untrimmed, done_cycles, gain, gain_tt, power, headroom_ut, plate_headroom, out_pp, offset_snsn |
+| trim_transfer | 3 | 21.8 | trim_unsure_zone, trim_transfer_out_pp |
+| loop | 129 | 14.3 | phase_margin, nulling_ratio, phase_margin_mismatch, nulling_ratio_mismatch, loop_plateau |
+| late_bias | 1 | 8.6 | late_bias_saturates, late_bias_retry, late_bias_offset, late_bias_out_pp |
+| step | 3 | 3.1 | settling, low_step_settling, step_overshoot |
+| core_openloop (`signoff/core.toml`) | 9 | 1.7 | core_dc_gain |
+| flow | 1 | 1.4 | flow_routing, flow_slack_slow, flow_slack_fast |
+| model | 3 | 1.3 | model_agreement |
+| openloop | 9 | 0.6 | dc_gain |
+| clamp_leak | 20 | 0.6 | clamp_leak_offset |
+| local_loop | 6 | 0.6 | local_loop_margin |
+| noise | 3 | 0.2 | noise |
+| logic, reset | 2 | 0.1 | logic_bench, logic_reset |
+| faults (both configurations) | 17 | 4.5 | the four planted faults, each rerunning its row |
+
+The rows added in the second pass cost the 120 mismatch runs of the loop bench (about 12
+run minutes) and the longer step bench. The full bench now runs at reltol 1e-4, because the
+1 uA first stage lost the step at 1e-3 (`doc/failures.rst`), and it is nearly all of the
+run: about 5 minutes a run on the extracted core. The run before the second pass took 44
+minutes and 293 minutes of CPU. The whole run therefore misses the specification's aim of
+30 minutes on 8 cores, and on a 2-core machine its 300 CPU-minutes would pass CI's
+120-minute limit. The lever recorded so far is the merged netlist of the core
+(`doc/layout.rst`, `make merged`), which ran the full bench in less than half the CPU with
+the same figures, and it is not yet the sign-off netlist. This is listed in
+`signoff/pending` as `ci_time`.
 
 ## Layout
 
@@ -164,6 +203,7 @@ Longer records run outside CI, and their results are in `doc/`:
 | `make compare` | the tracking MZ against that fixed resistor on the schematic, with mismatch, IBIAS of 200 to 300 nA and at the crossings, and the phase-margin curve (`doc/nulling_comparison.rst`) |
 | `make flow` | the calibration logic through the OpenROAD flow alone (`doc/flow.rst`) |
 | `make gmid` | the gm/ID tables for sizing |
+| `make merged` | Magic's netlist of the core with each device's fingers merged, for trial runs (`doc/layout.rst`) |
 
 ## Layout of the repository
 
@@ -175,7 +215,7 @@ Longer records run outside CI, and their results are in `doc/`:
 | `luzsensetrim/` | the measurements that the benches' post scripts use |
 | `sizing/` | the gm/ID sweep deck and its plot |
 | `layout/` | `core.py`, the gdstk script that draws the core |
-| `tools/` | `open_loop_netlist.py`, which writes the loop benches' copy of `sense_top` with its loop broken, `trim_transfer_netlist.py`, which writes the trim-transfer bench's copy with the gate of the INP device cut from INP, `local_loop_netlist.py`, which writes the copies with one regulated cascode's loop broken, `fixed_nulling_netlist.py`, which writes the copy with MZ, its ceiling and switch replaced by a chain of a given number of rppd segments, `nulling_compare.py`, which tabulates the worst loop figures of both, `subcircuits.py`, which the generators share, `supply_ramp.py`, which writes `benches/supply_ramp.spice`, `layout_rules.py`, which measures LU.b and the wide-metal spacings on a GDS, `layout_png.py`, which draws the layout's picture, `logic_bench.py`, which runs the logic testbench and reset test, `curves.py`, which draws the datasheet's curves, and `results_table.py`, which writes the results table |
+| `tools/` | `open_loop_netlist.py`, which writes the loop benches' copy of `sense_top` with its loop broken, `trim_transfer_netlist.py`, which writes the trim-transfer bench's copy with the gate of the INP device cut from INP, `local_loop_netlist.py`, which writes the copies with one regulated cascode's loop broken, `fixed_nulling_netlist.py`, which writes the copy with MZ, its ceiling and switch replaced by a chain of a given number of rppd segments, `nulling_compare.py`, which tabulates the worst loop figures of both, `subcircuits.py`, which the generators share, `supply_ramp.py`, which writes `benches/supply_ramp.spice`, `layout_rules.py`, which measures LU.b and the wide-metal spacings on a GDS, `merge_fingers.py`, which merges the fingers of Magic's netlist (`make merged`), `run_times.py`, which sums the run minutes of each bench, `layout_png.py`, which draws the layout's picture, `logic_bench.py`, which runs the logic testbench and reset test, `curves.py`, which draws the datasheet's curves, and `results_table.py`, which writes the results table |
 | `model/` | the Python model of offset, trim, gain and noise, its command bench and the calibration-yield sweep (`doc/model.rst`) |
 | `tb/` | the self-checking testbench of `cal_sar` and its Icarus reset test |
 | `flow/` | the OpenROAD flow script, its configuration, constraints and per-corner timing |
