@@ -100,7 +100,7 @@ Matching
 - MZ, one unit, sits between the MR units, two on each side. Each of these units is one
   finger on its own island of the same shape, with a dummy island at each end of the group,
   at the end of the nMOS block that faces Cc.
-- The output mirror is drawn ABBA (two 2/12 um fingers for each 4 um device) with dummies.
+- The output mirror is drawn ABBA (two 2/6 um fingers for each 4 um device) with dummies.
 - The DAC units are drawn in a 6 by 6 plan (``UNIT_PLAN``) of islands of one shape, each
   with two 1u/8u fingers that share the middle diffusion, at a pitch of 18.06 um along the
   lines and 8.16 um between them. Every unit line gets the same number of Metal2 tracks, so
@@ -191,7 +191,7 @@ second pass: the 16/4 um tail, the 120/5.5 um pair, the 14/30 um sinks, one MZ u
    * - Own rule script (``make rules``)
      - 0 violations
    * - Area
-     - 63 613 um2 (415.1 by 153.2 um)
+     - 63 364 um2 (415.1 by 152.6 um)
    * - MOS instances in Magic's netlist
      - 277, of which 47 are shorted dummies (87 after ``make merged``)
    * - Wiring capacitance (pex)
@@ -236,21 +236,23 @@ dummies. The longer bars over the larger pair and sinks raise the wiring on X an
      - 50 mV
      - 100 mV
    * - tt
-     - 94.8 dB
-     - 103.0 dB
-     - 105.3 dB
-   * - ss_cold
-     - 95.6 dB
-     - 102.1 dB
-     - 104.7 dB
-   * - ff_hot
-     - 84.6 dB
      - 92.0 dB
-     - 90.3 dB
+     - 100.3 dB
+     - 102.7 dB
+   * - ss_cold
+     - 92.2 dB
+     - 98.8 dB
+     - 101.4 dB
+   * - ff_hot
+     - 83.9 dB
+     - 91.5 dB
+     - 90.0 dB
 
-The same bench on the schematic
-(``signoff sim signoff/core.toml core_openloop --schematic --corner tt,ss_cold,ff_hot``)
-gave 0.03 to 0.2 dB less at every point (worst 84.4 dB at ff_hot and 10 mV).
+These come from ``signoff run signoff/core.toml`` in the ``.ci/run`` of commit 5dc85f7,
+with the 4u/6u output mirror. The table of checks above and the wiring capacitances come
+from the drawing with the 4u/12u mirror that preceded it, whose core_dc_gain was 84.6 dB at
+ff_hot and 10 mV. The mirror's fingers are the only change between the two drawings, and
+``signoff run signoff/core.toml`` passed DRC, LVS and the fault on both.
 
 The models configuration, ``signoff/luzsensetrim.toml``, lists the core as a cell with
 this layout, so every bench there that instantiates ``core`` simulates the extracted
