@@ -249,9 +249,9 @@ dummies. The longer bars over the larger pair and sinks raise the wiring on X an
      - 90.0 dB
 
 These come from ``signoff run signoff/core.toml`` in the ``.ci/run`` of commit 5dc85f7,
-with the 4u/6u output mirror. The table of checks above and the wiring capacitances come
-from the drawing with the 4u/12u mirror that preceded it, whose core_dc_gain was 84.6 dB at
-ff_hot and 10 mV. The mirror's fingers are the only change between the two drawings, and
+with the 4u/6u output mirror, and so does the area in the table of checks. The instance
+count and the wiring capacitances come from the drawing with the 4u/12u mirror that
+preceded it, whose core_dc_gain was 84.6 dB at ff_hot and 10 mV. The mirror's fingers are the only change between the two drawings, and
 ``signoff run signoff/core.toml`` passed DRC, LVS and the fault on both.
 
 The models configuration, ``signoff/luzsensetrim.toml``, lists the core as a cell with
