@@ -67,71 +67,72 @@ one. On the former circuit at ss_cold and 10 mV it gives 0.94 without mismatch, 
 Sweep
 -----
 
-The loop bench ran at 10, 20, 50 and 100 mV input at tt, ss_cold and ff_hot, with 20
-mismatch samples of the sign-off seeds and 20 of seed 5, on the schematic of the core,
-with today's first stage and 30 ceiling segments. Each corner was two commands::
+The loop bench ran at 10, 20, 50 and 100 mV input at tt, ss_cold and ff_hot, each with 20
+mismatch samples of the sign-off seeds and the nominal part, on the extracted core of the
+final design (1 uA first stage, 2.4 pF Cc, 4u/6u mirror, twelve ceiling segments). The 10
+and 100 mV points are the runs of the ``.ci/run`` of commit 5dc85f7, the 20 and 50 mV points
+come from::
 
-    signoff sim signoff/luzsensetrim.toml loop --corner CORNER --schematic --samples 20 \
-        --at vin=0.01,0.02,0.05,0.1 -j 3
-    signoff sim signoff/luzsensetrim.toml loop --corner CORNER --schematic --samples 20 \
-        --seed 5 --at vin=0.01,0.02,0.05,0.1 -j 3
+    signoff sim signoff/luzsensetrim.toml loop --corner tt,ss_cold,ff_hot --samples 20 \
+        --at vin=0.02,0.05 -j 1
 
-Each range spans the 40 samples.
+on the same circuit.
 
 =======  ==========  ==================  =========  ==============  ============  ===============
 Corner   Input (mV)  Phase margin (deg)  Crossings  k = R_Z gm2     Plateau       Crossover (kHz)
 =======  ==========  ==================  =========  ==============  ============  ===============
-tt       10          88.2 to 92.2        1          11.14 to 15.74  0.13 to 0.22  113 to 127
-tt       20          85.9 to 91.2        1          9.71 to 14.98   0.11 to 0.22  123 to 137
-tt       50          82.1 to 88.5        1          6.43 to 11.96   0.00 to 0.18  125 to 139
-tt       100         77.4 to 83.3        1          3.37 to 7.37    0.00 to 0.05  126 to 140
-ss_cold  10          90.4 to 100.3       1          14.14 to 24.92  0.21 to 0.39  139 to 163
-ss_cold  20          87.8 to 98.9        1          12.18 to 23.39  0.18 to 0.38  143 to 168
-ss_cold  50          82.9 to 95.0        1          7.82 to 18.69   0.05 to 0.32  143 to 166
-ss_cold  100         77.6 to 88.8        1          4.04 to 12.11   0.00 to 0.21  143 to 164
-ff_hot   10          84.6 to 87.2        1          8.77 to 11.57   0.04 to 0.12  92 to 105
-ff_hot   20          81.8 to 85.1        1          7.59 to 10.78   0.00 to 0.11  108 to 118
-ff_hot   50          78.6 to 82.4        1          5.16 to 8.31    0.00 to 0.00  112 to 121
-ff_hot   100         74.3 to 77.7        1          2.73 to 4.88    0.00 to 0.00  112 to 122
+tt       10          81.7 to 83.4        1          5.67 to 6.56    0.12 to 0.15  93 to 104
+tt       20          79.9 to 82.2        1          5.30 to 6.41    0.11 to 0.16  102 to 112
+tt       50          77.2 to 80.6        1          4.08 to 5.59    0.04 to 0.13  104 to 115
+tt       100         72.9 to 77.4        1          2.50 to 4.07    0.00 to 0.05  105 to 116
+ss_cold  10          84.5 to 92.1        1          8.52 to 13.15   0.20 to 0.37  114 to 129
+ss_cold  20          82.5 to 89.5        1          7.73 to 11.69   0.17 to 0.33  119 to 133
+ss_cold  50          78.5 to 85.7        1          5.68 to 9.03    0.07 to 0.25  119 to 133
+ss_cold  100         73.3 to 81.5        1          3.39 to 6.54    0.00 to 0.17  118 to 132
+ff_hot   10          79.9 to 81.2        1          4.36 to 4.95    0.10 to 0.12  80 to 89
+ff_hot   20          77.3 to 79.0        1          4.05 to 4.79    0.10 to 0.13  93 to 100
+ff_hot   50          74.8 to 77.1        1          3.14 to 4.05    0.05 to 0.11  96 to 103
+ff_hot   100         70.7 to 73.4        1          1.93 to 2.79    0.00 to 0.00  97 to 104
 =======  ==========  ==================  =========  ==============  ============  ===============
 
 Every sample crosses unity once. The phase margin and k are least at 100 mV at every corner,
-with 74.3 degrees and k = 2.73 at ff_hot as the worst. The plateau is largest at 10 mV, 0.39
-at ss_cold. The same command on the former circuit (two MRU, no ceiling) at ss_cold and 10 mV
-with seed 5 gave a phase margin of -14.3 to 123.7 degrees (4 of 20 below 60), k of 16.5 to
-146 and a plateau of 0.26 to 2.55, with the crossover up to 2.18 MHz.
+with 70.7 degrees and k = 1.93 at ff_hot as the worst. The plateau is largest at 10 mV,
+0.37 at ss_cold. On the core drawn before the second pass (two MRU, no ceiling, 0.5 uA
+first stage), the same bench at ss_cold and 10 mV with seed 5 gave a phase margin of -50 to
+119 degrees (8 of 20 below 60), k of 17 to 165 and a crossover up to 1.83 MHz (extracted).
+With the one-MRU MZ and a 30-segment ceiling on that first stage, the schematic gave 74.3
+degrees and k of 2.73 at their least.
 
 Rows
 ----
 
 The project rows follow from the sweep, each at every corner with 20 samples of the
-sign-off seeds.
+sign-off seeds. The phase margin row also runs at 10 mV, where the failures of the former
+circuit lay, at no extra cost, because the plateau row runs the loop bench there.
 
-=======================  =======  ===========  ==========================================
-Row                      Input    Limit        Schematic, worst (sample)
-=======================  =======  ===========  ==========================================
-phase_margin_mismatch    100 mV   >= 60 deg    74.39 deg, ff_hot (8)
-nulling_ratio_mismatch   100 mV   >= 1.5       2.733, ff_hot (8)
-loop_plateau             10 mV    <= 0.5       0.387, ss_cold (3)
-=======================  =======  ===========  ==========================================
+=======================  ============  ===========  ==========================================
+Row                      Input         Limit        Extracted, worst (sample)
+=======================  ============  ===========  ==========================================
+phase_margin_mismatch    10, 100 mV    >= 60 deg    70.67 deg, ff_hot 100 mV (8)
+nulling_ratio_mismatch   100 mV        >= 1.5       1.934, ff_hot (8)
+loop_plateau             10 mV         <= 0.5       0.368, ss_cold (9)
+=======================  ============  ===========  ==========================================
 
-These come from ``signoff sim signoff/luzsensetrim.toml loop --corner tt,ss_cold,ff_hot
---schematic -j 3``, which also gave 76.0 degrees and k = 3.83 without mismatch at ff_hot and
-100 mV for the locked phase_margin row and the nulling_ratio row.
+These come from the ``.ci/run`` of commit 5dc85f7, which also gave 71.8 degrees and k =
+2.36 without mismatch at ff_hot and 100 mV for the locked phase_margin row and the
+nulling_ratio row.
 
 Calibration with the ceiling
 ----------------------------
 
 The switch opens the ceiling while CAL is high, so the search does not trim the load that a
-connected ceiling would put on OUT1. The full bench without mismatch on the schematic
-(``signoff sim signoff/luzsensetrim.toml full --corner tt,ss_cold,ff_hot --schematic
---samples 0 -j 3``) calibrated to codes 32, 32 and 33 with trimmed offsets of 34.0, -54.9
-and 30.0 uV at tt, ss_cold and ff_hot.
+connected ceiling would put on OUT1. In the same run the full bench calibrated the nominal
+part at tt to code 32 with -20.7 uV left, and the 60 mismatch samples to codes 27 to 35 with
+102.7 uV at most (extracted core).
 
 Planted fault
 -------------
 
 With MZ of a 4u/1u unit in place of the MRU (``tests/faults/mz_unit_width.patch``), the
-nulling_ratio row reads 1.21 at ff_hot and 100 mV against its 1.5 (schematic, without
-mismatch), so the row still catches it. The ceiling in parallel keeps k from falling as far
-as it did with two units alone.
+nulling_ratio row reads 1.0 at ff_hot and 100 mV against its 1.5 in the faults check of the
+same run, so the row still catches it.
