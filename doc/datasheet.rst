@@ -313,7 +313,10 @@ below k of 1.5 (2.04 or more at 250 nA). The tracking MZ keeps the loop-gain pla
 0.41 or less in every run, where the fixed resistor reaches 0.59 at ss_cold and 300 nA,
 beyond the 0.5 of the loop_plateau row. A fixed resistor's plateau follows gm1 and the bias
 current, so the fixed value must be chosen again whenever the first stage changes (36
-segments on the former first stage, 23 on this one).
+segments on the former first stage, 23 on this one). The comparison ran before the output
+mirror went from 4u/12u to 4u/6u, which raised the tracking design's margin at ff_hot and
+100 mV by about 4 degrees on the schematic. It was not rerun on the final design, whose
+loop rows are in the results table above.
 
 .. image:: drift.png
 

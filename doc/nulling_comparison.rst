@@ -123,3 +123,8 @@ Both tables and ``doc/phase_margin.png`` come from the schematic of the design a
 fixed_sweep`` (572 runs) took 27 minutes of CPU, and ``make compare`` (1,576 runs) took 77
 minutes of CPU and 42 minutes on two cores. ``make compare`` writes its table to
 ``build/compare/table.rst`` and redraws ``doc/phase_margin.png``.
+
+The comparison ran on the design of commit 96b327b, whose output mirror was 4u/12u. The
+final design has a 4u/6u mirror (``doc/failures.rst``), which raised the tracking design's
+phase margin at ff_hot and 100 mV from 69.2 to 73.3 degrees without mismatch on the
+schematic, and it leaves k unchanged. The comparison was not rerun on it.
