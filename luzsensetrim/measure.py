@@ -238,15 +238,19 @@ def nulling_ratio(frequency, v_out1, v_z, v_out, i_ccref, branch_frequency):
 
 # SETTLING
 
-def settling_time(time, value, step_time, end_time, band):
-    """Time from step_time until value stays within band of its value at end_time."""
+def step_window(time, value, step_time, end_time, what):
+    """The samples of a trace from step_time to end_time, three or more."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     window = (time >= step_time) & (time <= end_time)
     if np.count_nonzero(window) < 3:
-        raise MeasurementError("too few points in the settling window")
-    t = time[window]
-    v = value[window]
+        raise MeasurementError(f"too few points in the {what} window")
+    return time[window], value[window]
+
+
+def settling_time(time, value, step_time, end_time, band):
+    """Time from step_time until value stays within band of its value at end_time."""
+    t, v = step_window(time, value, step_time, end_time, "settling")
     final = v[-1]
     outside = np.nonzero(np.abs(v - final) > band)[0]
     if outside.size == 0:
@@ -264,12 +268,7 @@ def overshoot(time, value, step_time, end_time, rising):
 
     A trace that approaches its final value from one side gives zero.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    window = (time >= step_time) & (time <= end_time)
-    if np.count_nonzero(window) < 3:
-        raise MeasurementError("too few points in the overshoot window")
-    v = value[window]
+    _, v = step_window(time, value, step_time, end_time, "overshoot")
     beyond = v.max() - v[-1] if rising else v[-1] - v.min()
     return max(beyond, 0.0)
 
