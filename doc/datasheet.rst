@@ -148,7 +148,7 @@ The noise stretch row is met at every corner. The noise bench groups the input-r
 contributions at 1 kHz by the nets of each device, so the extracted core's renumbered
 devices are grouped too:
 
-.. list-table:: Input-referred noise at 1 kHz by group, nV/rtHz (extracted core, same run)
+.. list-table:: Input-referred noise at 1 kHz by group, nV/rtHz (extracted core, the .ci/run of commit 5dc85f7)
    :header-rows: 1
 
    * - Corner
@@ -240,7 +240,7 @@ transistors':
      - 100.3 / 86.3 / 114.8
      - ``noise``, extracted core
 
-All figures are from the ``.ci/run`` of commit 5dc85f7 named above, the model's from the
+All figures are from the ``.ci/run`` of commit 5dc85f7, the model's from the
 ``model`` bench's log at each corner. The sign-off runs the full bench without mismatch at
 tt only, so the other corners have no nominal transistor figure here. model_agreement is
 74.0, 40.6 and 268.6 uV at tt, ss_cold and ff_hot, against 7.2, 24.4 and 101.7 uV for the
@@ -251,7 +251,7 @@ Calibration yield
 
 The DAC unit is 1 nA with the 1 uA tail, so the LSB stays near that of the first drawn core
 while the larger input and sink devices cut the raw offset. Over the 20 mismatch samples of
-the full bench in the run above (extracted core) the raw offset has a sigma of 211, 210 and
+the full bench in the ``.ci/run`` of commit 5dc85f7 (extracted core) the raw offset has a sigma of 211, 210 and
 200 uV at tt, ss_cold and ff_hot, with means of 20, -19 and 82 uV, and the trim range of
 31.5 LSB either side (133.5, 106.0 and 174.0 uV) leaves 19.9, 15.8 and 27.0 sigma beyond the
 mean. The codes ran from 27 to 35 of 0 to 63.
