@@ -121,13 +121,9 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table comes from ``make check`` in ``.ci/run`` on a clean clone of
-commit 5dc85f7, that is ``signoff run`` on ``signoff/luzsensetrim.toml`` and
+commit 06a2c04, that is ``signoff run`` on ``signoff/luzsensetrim.toml`` and
 ``signoff/core.toml``, at the three corners, with 20 fixed-seed mismatch samples a corner
-on the rows that name samples. ``signoff/core.toml`` ended in ``SIGNOFF PASS``. In
-``signoff/luzsensetrim.toml`` the clamp_leak bench still probed the second MZ unit that the
-second pass removed, so clamp_leak_offset was not measured there. With the bench mended
-(commit 06a2c04) it gives 0.92 uV at ff_hot (``signoff sim signoff/luzsensetrim.toml
-clamp_leak --corner ff_hot --samples 2``). The figure is
+on the rows that name samples. Both configurations ended in ``SIGNOFF PASS``. The figure is
 the worst over corners, inputs and samples, with the range in brackets. The Source column
 says what was simulated:
 

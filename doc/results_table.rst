@@ -175,9 +175,9 @@
      - schematic copy
    * - Input offset that the open plate clamp leaves after calibration, from its leak at 20 and 80 mV input (``clamp_leak_offset``)
      - at most 20
-     - not measured
-     - -
-     - not measured
+     - 0.94985 uV (0.82587 to 0.94985)
+     - ff_hot sample 13
+     - met
      - schematic copy
    * - Widest distance of a calibrated code edge from its static null, so no decision is left to settling (``trim_unsure_zone``)
      - at most 0.1
