@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luzsensetrim.measure import overshoot, read_table, settling_time, slowest  # noqa: E402
+from luzsensetrim.measure import largest, overshoot, read_table, settling_time, slowest  # noqa: E402
 
 BAND = 0.4e-3  # 0.1 % of the 50 mV step, referred to OUT
 
@@ -17,14 +17,15 @@ def main():
     data = read_table(Path(os.environ["SIGNOFF_DIR"]) / "step_out.txt", 2)
     time, out = data[:, 0], data[:, 1]
     settle = {}
+    beyond = {}
     for name, start, end, rising in EDGES:
         settle[name] = settling_time(time, out, start, end, BAND)
+        beyond[name] = overshoot(time, out, start, end, rising)
         print(f"settle_{name}_us = {settle[name] * 1e6:.3f}")
-        print(f"overshoot_{name}_mv = {overshoot(time, out, start, end, rising) * 1e3:.3f}")
+        print(f"overshoot_{name}_mv = {beyond[name] * 1e3:.3f}")
     print(f"settle_us = {slowest(settle['rise'], settle['fall']) * 1e6:.3f}")
     print(f"settle_low_us = {slowest(settle['low_rise'], settle['low_fall']) * 1e6:.3f}")
-    worst = max(overshoot(time, out, start, end, rising) for _, start, end, rising in EDGES)
-    print(f"overshoot_mv = {worst * 1e3:.3f}")
+    print(f"overshoot_mv = {largest(*beyond.values()) * 1e3:.3f}")
 
 
 if __name__ == "__main__":
